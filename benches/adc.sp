@@ -1,0 +1,117 @@
+* orgel-skew whole ADC at one corner: 1.1 MHz full-scale sine, 32 interleaved words
+.include $ROOT/spice/clock_receiver.sp
+.include $ROOT/spice/delay_line.sp
+.include $ROOT/spice/clock_driver.sp
+.include $ROOT/spice/sampler_cdac.sp
+.include $ROOT/spice/comparator.sp
+.include $ROOT/spice/delay_pair.sp
+.include $ROOT/spice/channel.sp
+.include $ROOT/spice/conversion_control.sp
+.include $ROOT/spice/orgel_skew.sp
+
+* supply and references, 5 ohm each
+VDD vdd 0 {vdd}
+Vrefp refp_source 0 0.375
+Rrefp refp_source refp 5
+Vrefn refn_source 0 0.125
+Rrefn refn_source refn 5
+Vcm cm_source 0 0.25
+Rcm cm_source cm 5
+Vhalf half 0 {vdd/2}
+
+* 300 MHz clock, 0.8 Vpp differential, 50 ohm a side, 100 ps edges, AC-coupled
+Vclkp clkp_source 0 PULSE(-0.2 0.2 0 100p 100p 1.56667n 3.33333n)
+Vclkn clkn_source 0 PULSE(0.2 -0.2 0 100p 100p 1.56667n 3.33333n)
+Rclkp clkp_source clkp_coupled 50
+Rclkn clkn_source clkn_coupled 50
+Cclkp clkp_coupled clkp 20p
+Cclkn clkn_coupled clkn 20p
+
+* input: 0.5 Vpp differential at 0.25 V, lowest at the first sample near 20 ns
+Vinp inp_source 0 SIN(0.25 0.125 1.1e6 0 0 -97.92)
+Vinn inn_source 0 SIN(0.25 0.125 1.1e6 0 0 82.08)
+Rinp inp_source vinp 50
+Rinn inn_source vinn 50
+
+* control pins: reset released mid-cycle, wide range, both codes 32, trims zero
+Vreset reset_source 0 PWL(0 0 11.5n 0 11.6n {vdd})
+Rreset reset_source rst_n 1k
+Vone one_source 0 {vdd}
+Rone one_source one 1k
+Rzero zero 0 1k
+
+XDUT vdd 0 clkp clkn vinp vinn refp refn cm rst_n one
++ one zero zero zero zero zero
++ one zero zero zero zero zero
++ zero zero zero zero zero
++ zero zero zero zero zero
++ d7 d6 d5 d4 d3 d2 d1 d0 valid chan orgel_skew
+
+* output loads, one gate each
+Cd7 d7 0 5f
+Cd6 d6 0 5f
+Cd5 d5 0 5f
+Cd4 d4 0 5f
+Cd3 d3 0 5f
+Cd2 d2 0 5f
+Cd1 d1 0 5f
+Cd0 d0 0 5f
+Cvalid valid 0 5f
+Cchan chan 0 5f
+
+.save v(half) v(xdut.ck) v(xdut.xch0.phi_s) v(xdut.xch1.phi_s) v(inp_source) v(inn_source)
++ v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(chan)
++ i(vdd) i(vrefp) i(vrefn) i(vcm)
+
+.tran 5p 740n
+
+.control
+run
+let vh = v(half)[0]
+let vsupply = 2 * vh
+set record = adc_edges.txt
+echo "vdd $&vsupply" > $record
+
+* CK falls, each channel's sampling instants with the source voltage there, and each word at VALID fall
+let k = 1
+while k <= 215
+  meas tran tck when v(xdut.ck)=$&vh fall=$&k > /dev/null
+  echo "ck_fall $&tck" >> $record
+  let k = k + 1
+end
+let k = 1
+while k <= 18
+  meas tran ts0 when v(xdut.xch0.phi_s)=$&vh fall=$&k > /dev/null
+  meas tran vs0 find v(inp_source,inn_source) at=$&ts0 > /dev/null
+  echo "sample 0 $&ts0 $&vs0" >> $record
+  meas tran ts1 when v(xdut.xch1.phi_s)=$&vh fall=$&k > /dev/null
+  meas tran vs1 find v(inp_source,inn_source) at=$&ts1 > /dev/null
+  echo "sample 1 $&ts1 $&vs1" >> $record
+  let k = k + 1
+end
+let k = 1
+while k <= 33
+  meas tran tv when v(valid)=$&vh fall=$&k > /dev/null
+  meas tran bchan find v(chan) at=$&tv > /dev/null
+  meas tran b7 find v(d7) at=$&tv > /dev/null
+  meas tran b6 find v(d6) at=$&tv > /dev/null
+  meas tran b5 find v(d5) at=$&tv > /dev/null
+  meas tran b4 find v(d4) at=$&tv > /dev/null
+  meas tran b3 find v(d3) at=$&tv > /dev/null
+  meas tran b2 find v(d2) at=$&tv > /dev/null
+  meas tran b1 find v(d1) at=$&tv > /dev/null
+  meas tran b0 find v(d0) at=$&tv > /dev/null
+  echo "word $&tv $&bchan $&b7 $&b6 $&b5 $&b4 $&b3 $&b2 $&b1 $&b0" >> $record
+  let k = k + 1
+end
+
+* power while converting, from the first word to the end
+meas tran tfirst when v(valid)=$&vh rise=1 > /dev/null
+meas tran isupply avg i(vdd) from=$&tfirst to=740n > /dev/null
+meas tran irefp avg i(vrefp) from=$&tfirst to=740n > /dev/null
+meas tran irefn avg i(vrefn) from=$&tfirst to=740n > /dev/null
+meas tran icm avg i(vcm) from=$&tfirst to=740n > /dev/null
+let power_mw = -1e3 * (vsupply * isupply + 0.375 * irefp + 0.125 * irefn + 0.25 * icm)
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, by reviewers who had no part
+in it and who worked concrete cases through it by hand. A second reading of the plan and the
+specification added cases S1 to S3. Each fault below was fixed in the plan or the design. The last
+column names the run or test that covers the fix, and its state in this tree.
+
+Serious
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25 10
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A gate of SEL and the delayed clock either lets the logic time the sample or reopens the
+       top-plate switches on every delayed edge.
+     - A falling-edge flip-flop on CKD takes SEL. PHI_S is its inverted output and PHI_B follows its
+       output at least 100 ps later, so every sampling edge is a receiver edge.
+     - ``adc`` prints ``insertion0_ps``, ``insertion1_ps`` and ``spacing_error_ps`` from each word's own
+       PHI_S crossing; ``skew_mc`` drives SEL at the frame rate.
+     - run at typical
+   * - R2
+     - The DAC settles only in the CK high phase less the logic's clock-to-output, about 0.9 ns at the
+       slow corners.
+     - Settle a 64 LSB step to 0.25 LSB within 0.8 ns at the slow corners. Every d_cosim bridge uses the
+       locked corner parameter ``logic_delay``.
+     - ``adc`` at every corner; the sampler bench prints the settling.
+     - typical only; other corners pending
+   * - R3
+     - An ideal quantizer sampled at the CK edge shows up to 1.3 LSB of error that no fit removes.
+     - The ideal quantizer takes the source voltage at each word's own PHI_S crossing, measured in the
+       same run.
+     - ``adc``; ``tests/test_linearity.py`` (a record sampled at the clock edge shows several LSB).
+     - done
+   * - R4
+     - A full-scale sine clips on the larger channel offset before mean subtraction.
+     - An offset trim of sign and four bits in 0.5 LSB steps in each DAC, set by calibration. The
+       offset row stays untrimmed.
+     - ``model_mc`` trim search; a model test of clipping with and without trim.
+     - trim circuit built; model not built yet
+   * - R5
+     - An offset bench on the whole ADC needs 22 CPU minutes a draw and CI overruns on two cores.
+     - ``offset_mc`` bisects the DC input of both channels' front ends in single sample-and-compare
+       runs. Faults aim at short benches. Every bench's time-out comes from its measured CPU time.
+     - CPU table in the README; one whole CI run on a clean clone.
+     - done
+   * - R6
+     - A 30 % slowing rule made the line at wide code 63 longer than the cycle, so the sampling edge could
+       pass the next rising edge.
+     - CK falling to PHI_S falling is at most 1.35 ns at the slow corners at wide code 63 and at least
+       0.3 ns at fast_cold at code 0, with a coarse factor of 5 or 6.
+     - ``delay_line`` prints ``insertion_ps`` and ``insertion_min_ps`` at every corner.
+     - see the results table
+   * - R7
+     - Kit flip-flops at 300 MHz need 0.35 to 0.6 mW, which the transistor-only power budget left out.
+     - Transistor budget 0.90 mW, logic 0.50 mW from the flow, whole IP at most 1.5 mW as a project goal.
+     - ``adc.power_mw``; the flow's power.
+     - transistor power measured; flow not built yet
+   * - R8
+     - The first corner set did not bracket the delay line's fastest and slowest inverters.
+     - Corners typical, slow_cold, slow_hot and fast_cold, with a fine LSB of at least 0.45 ps at
+       fast_cold.
+     - ``delay_line`` and ``adc`` at all four corners; crossed corners outside CI.
+     - see the results table
+
+Minor
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25 10
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - m1
+     - Minimum-length StrongARM latch devices stall near threshold at slow_cold.
+     - Latch devices longer than minimum.
+     - comparator bench decision time at the slow corners.
+     - see the comparator file
+   * - m2
+     - An NMOS varactor at a 0 V control line loads falling transitions almost alone.
+     - Banks on the stage nodes that fall on the sampling edge, delays from CK falling to PHI_S falling.
+     - ``delay_line`` at every corner.
+     - done at typical
+   * - m3
+     - Comparator and kT/C noise together cost 1.4 dB, not 1.0 dB.
+     - Comparator noise budget 0.11 LSB.
+     - ``model_mc`` noise from a .noise estimate.
+     - not built yet
+   * - m4
+     - D and VALID from one edge race a reader that samples on VALID rising.
+     - D and CHAN are stable while VALID is high and are read on VALID falling.
+     - ``adc`` reads every word on VALID falling; the logic bench.
+     - adc done; logic bench not built yet
+   * - m5
+     - An unbounded fitted gain absorbs a sign flip or a factor of two.
+     - Gain and offset are printed. A negative gain, or one outside 0.75 to 1.25, is refused as garbled.
+     - ``tests/test_linearity.py``.
+     - done
+   * - m6
+     - The gap from a sampling edge to the other channel's DAC move was overstated.
+     - Replaced by the insertion bound of R6.
+     - ``delay_line`` ``insertion_ps``.
+     - see R6
+   * - m7
+     - Half a wide LSB at slow_cold is up to 3 ps.
+     - Skew budget restated at -73 dBc.
+     - ``model_mc`` ``residual_skew_ps``.
+     - not built yet
+   * - m8
+     - Gain match was credited to shared capacitors, but each channel has its own array.
+     - About 0.1 % from each channel's own 128 units.
+     - ``model_mc``.
+     - not built yet
+   * - m9
+     - A true inter-channel sigma of 1.7 LSB reads above 2 LSB in 8 % of 30-draw estimates.
+     - Untrimmed comparator offset budget 1.0 LSB per channel.
+     - ``offset_mc``.
+     - see the results table
+   * - m10
+     - Minimum-size MIM units give kT/C of 0.104 LSB at 85 C.
+     - Units of at least 1.2 um.
+     - sampler_cdac sizing.
+     - done
+   * - m11
+     - After reset channel 1 strobes a code it never sampled.
+     - VALID stays low for a channel until it has tracked once, so the first word is channel 0.
+     - ``adc`` refuses a record whose first word is not channel 0; the logic reset test.
+     - adc done; reset test not built yet
+   * - m12
+     - An unclamped code wraps, and a record paired one sample off drives the loop to an end code.
+     - d is kept unrounded, the applied code is clamped, a record with an implied skew beyond the wide span
+       is refused.
+     - calibration tests.
+     - not built yet
+   * - m13
+     - The coarse MSB bank moves its control line on every edge, so the 31 to 32 wide step can go
+       negative.
+     - Control lines driven in proportion to their bank and decoupled locally.
+     - ``wide_monotonic`` at every corner.
+     - see the results table
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25 10
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - Nothing budgets the comparator-to-logic path. At a slow corner with a 45 % low phase the decision
+       reaches the logic late in the cycle, and a flow that assumes an early input shows false slack.
+     - The flow constrains CMP0 and CMP1 with an input delay of the CK low phase at 45 % duty plus the
+       CMPCK buffer and the comparator's slow-corner decision time.
+     - the logic flow bench, with its input delay.
+     - flow not built yet, listed in signoff/pending
+   * - S2
+     - The five delay-line rows and the model agreement row could pass on the schematic while the drawn
+       line misses them.
+     - delay_pair's own analog configuration holds all six rows on the extracted netlist at all four
+       corners, and no release is cut while it is missing.
+     - the delay_pair configuration.
+     - layout not built yet, listed in signoff/pending
+   * - S3
+     - Bisecting the offset with alterparam reloads the circuit and can redraw the mismatch, so the
+       result clusters round zero.
+     - ``offset_mc`` changes its input source with ``alter`` and never reloads. ``skew_mc`` changes line
+       1's code within one transient.
+     - ``offset_mc`` repeats its first input at the end and prints ``repeat_ok``.
+     - done

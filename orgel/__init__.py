@@ -1,0 +1,1 @@
+"""orgel-skew design scripts: corner headers, tables and bench measurements."""

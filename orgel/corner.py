@@ -1,0 +1,111 @@
+"""Plain-ngspice model header for one locked corner, for runs outside signoff."""
+
+import argparse
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "orgel_skew.limits.toml"
+CONFIG = ROOT / "signoff" / "orgel_skew.toml"
+MODELS = "{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
+
+RES = {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
+CAP = {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
+HBT = {"typ": "hbt_typ", "wcs": "hbt_wcs", "bcs": "hbt_bcs"}
+
+
+def corners(limits=LIMITS):
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(name, seed=None, limits=LIMITS):
+    """Model, temperature and parameter lines of corner `name`; a seed selects the mismatch libraries."""
+    table = corners(limits)
+    if name not in table:
+        raise SystemExit(f"unknown corner {name!r}; the locked corners are {', '.join(table)}")
+    corner = table[name]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("PDK_ROOT is not set")
+    models = MODELS.format(pdk=pdk)
+    mismatch = "_mismatch" if seed is not None else ""
+    process = corner["process"]
+    sections = [
+        ("cornerMOSlv.lib", f"mos_{process}{mismatch}"),
+        ("cornerMOShv.lib", f"mos_{process}{mismatch}"),
+        ("cornerRES.lib", RES[corner.get("res", "typ")] + mismatch),
+        ("cornerCAP.lib", CAP[corner.get("cap", "typ")] + mismatch),
+        ("cornerHBT.lib", HBT[corner.get("hbt", "typ")] + mismatch),
+        ("cornerDIO.lib", f"dio_{process}"),
+    ]
+    lines = [f"* corner {name}"]
+    lines += [f".lib {models}/{path} {section}" for path, section in sections]
+    lines.append(f".option seed={int(seed or 1)} {options()}".rstrip())
+    lines.append(f".temp {corner['temp']}")
+    lines.append(f".param vdd={corner['vdd']}")
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def options(config=CONFIG):
+    """The [spice] options of the sign-off configuration, so plain runs solve as signoff does."""
+    with open(config, "rb") as handle:
+        return tomllib.load(handle).get("spice", {}).get("options", "")
+
+
+def spiceinit():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("PDK_ROOT is not set")
+    osdi = Path(OSDI.format(pdk=pdk))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi '{path}'" for path in sorted(osdi.glob("*.osdi"))]
+    return "\n".join(lines) + "\n"
+
+
+def inline(text):
+    """Resolve $ROOT, and inline the project files that the text includes so their own $ROOT resolves too."""
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(str(ROOT)):
+            path = Path(fields[1].strip("'\""))
+            if not path.is_file():
+                raise SystemExit(f"included file {path} is missing")
+            lines.append(f"* from {path.relative_to(ROOT)}")
+            lines.append(inline(path.read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def compose(deck, name, seed=None):
+    """The deck with the corner header after its title line and the project's files inlined."""
+    title, _, body = inline(Path(deck).read_text()).partition("\n")
+    return f"{title}\n{header(name, seed)}{body}\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", help="bench deck")
+    parser.add_argument("corner", help="locked corner name")
+    parser.add_argument("folder", help="run folder, created if missing")
+    parser.add_argument("--seed", type=int, help="mismatch seed")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    target = folder / "run.sp"
+    target.write_text(compose(args.deck, args.corner, args.seed))
+    print(target)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

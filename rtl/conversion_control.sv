@@ -1,0 +1,146 @@
+// Conversion control of the two interleaved SAR channels.
+// A counter divides CK by twelve into a frame, and channel 1 runs the same frame six cycles behind
+// channel 0. Each channel tracks in cycles 0 to 2, takes one SAR decision at each rising edge from
+// cycle 4 to cycle 11 and then hands its code to D, which VALID marks for the next three cycles.
+// After reset a channel stays idle until it reaches its own cycle 0, so the first word is channel 0.
+
+module conversion_control (
+    input  logic       CK,
+    input  logic       RST_N,
+    input  logic       CMP0,
+    input  logic       CMP1,
+    output logic       SEL0,
+    output logic       SEL1,
+    output logic       CMPEN0,
+    output logic       CMPEN1,
+    output logic [6:0] UP0,
+    output logic [6:0] DN0,
+    output logic [6:0] UP1,
+    output logic [6:0] DN1,
+    output logic [7:0] D,
+    output logic       VALID,
+    output logic       CHAN
+);
+
+    localparam logic [3:0] LAST = 4'd11;
+    localparam logic [3:0] HALF = 4'd6;
+
+    // reset synchronizer
+    // RST_N clears every register at once, and its release reaches them two edges later so that
+    // the release never races CK.
+    logic [1:0] release_sync;
+    logic       reset_n;
+
+    always_ff @(posedge CK or negedge RST_N) begin
+        if (!RST_N) release_sync <= 2'b00;
+        else        release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign reset_n = release_sync[1];
+
+    // frame counter, cycle of channel 0
+    logic [3:0] cycle;
+
+    always_ff @(posedge CK or negedge reset_n) begin
+        if (!reset_n)           cycle <= 4'd0;
+        else if (cycle == LAST) cycle <= 4'd0;
+        else                    cycle <= cycle + 4'd1;
+    end
+
+    // per-channel sequence
+    logic [1:0]      cmp;
+    logic [1:0]      sel;
+    logic [1:0]      cmpen;
+    logic [1:0]      load;
+    logic [1:0]      window;
+    logic [1:0][6:0] up;
+    logic [1:0][6:0] dn;
+
+    assign cmp = {CMP1, CMP0};
+
+    for (genvar k = 0; k < 2; k++) begin : channel
+        localparam logic [3:0] SHIFT = (k == 0) ? 4'd0 : HALF;
+
+        logic [3:0] current;
+        logic [3:0] next;
+        logic [2:0] group;
+        logic       armed;
+        logic       loaded;
+
+        // this channel's cycle now and after the coming edge
+        assign current = (cycle >= 4'd12 - SHIFT) ? cycle - (4'd12 - SHIFT) : cycle + SHIFT;
+        assign next    = (current == LAST) ? 4'd0 : current + 4'd1;
+        assign group   = 3'(4'd10 - next);
+
+        // Channel 0 is armed by reset because reset holds it in its cycle 0, tracking.
+        // Channel 1 is armed only on entering its own cycle 0, so it never converts a
+        // sample that it did not track.
+        always_ff @(posedge CK or negedge reset_n) begin
+            if (!reset_n) armed <= (k == 0);
+            else if (next == 4'd0) armed <= 1'b1;
+        end
+
+        always_ff @(posedge CK or negedge reset_n) begin
+            if (!reset_n) begin
+                sel[k]   <= 1'b0;
+                cmpen[k] <= 1'b0;
+            end else begin
+                sel[k]   <= armed && next >= 4'd2 && next <= 4'd10;
+                cmpen[k] <= armed && next >= 4'd3 && next <= 4'd10;
+            end
+        end
+
+        // SAR decisions
+        // The edge into cycle n (4 to 10) stores the comparison of cycle n - 1 in group 10 - n,
+        // so the sign goes to group 6 and the last comparison, taken at the edge into cycle 11,
+        // goes straight to D.
+        always_ff @(posedge CK or negedge reset_n) begin
+            if (!reset_n) begin
+                up[k] <= '0;
+                dn[k] <= '0;
+            end else if (next == LAST) begin
+                up[k] <= '0;
+                dn[k] <= '0;
+            end else if (armed && next >= 4'd4 && next <= 4'd10) begin
+                up[k][group] <= cmp[k];
+                dn[k][group] <= !cmp[k];
+            end
+        end
+
+        assign load[k]   = armed && next == LAST;
+        assign window[k] = loaded && next <= 4'd2;
+
+        always_ff @(posedge CK or negedge reset_n) begin
+            if (!reset_n)     loaded <= 1'b0;
+            else if (load[k]) loaded <= 1'b1;
+        end
+    end
+
+    // code output
+    // D and CHAN load at cycle 11 and VALID follows one edge later, so a reader that takes D on
+    // either edge of VALID sees a settled word.
+    always_ff @(posedge CK or negedge reset_n) begin
+        if (!reset_n) begin
+            D     <= '0;
+            CHAN  <= 1'b0;
+            VALID <= 1'b0;
+        end else begin
+            if (load[0]) begin
+                D    <= {up[0], cmp[0]};
+                CHAN <= 1'b0;
+            end else if (load[1]) begin
+                D    <= {up[1], cmp[1]};
+                CHAN <= 1'b1;
+            end
+            VALID <= |window;
+        end
+    end
+
+    assign {SEL1, SEL0}     = sel;
+    assign {CMPEN1, CMPEN0} = cmpen;
+    assign UP0 = up[0];
+    assign DN0 = dn[0];
+    assign UP1 = up[1];
+    assign DN1 = dn[1];
+
+endmodule
