@@ -8,7 +8,7 @@ SEED ?= 7
 CORNERS := typical slow_cold slow_hot fast_cold
 OTHER_CORNERS := slow_cold slow_hot fast_cold
 
-.PHONY: all venv rtl tables typical corners mc test signoff clean
+.PHONY: all venv rtl tables run typical corners mc test signoff clean
 
 all: rtl
 
@@ -31,6 +31,12 @@ define plain_run
 	cd build/run/$(1)/$(2)$(if $(3),_seed$(3)) && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	grep -E '^[a-z_0-9]+ = ' build/run/$(1)/$(2)$(if $(3),_seed$(3))/run.log || true
 endef
+
+BENCH ?= adc
+CORNER ?= typical
+
+run: $(VENV) rtl
+	$(call plain_run,$(BENCH),$(CORNER))
 
 typical: $(VENV) rtl
 	$(call plain_run,adc,typical)

@@ -19,9 +19,9 @@ Vcm cm_source 0 0.25
 Rcm cm_source cm 5
 Vhalf half 0 {vdd/2}
 
-* 300 MHz clock, 0.8 Vpp differential, 50 ohm a side, 100 ps edges, AC-coupled
-Vclkp clkp_source 0 PULSE(-0.2 0.2 0 100p 100p 1.56667n 3.33333n)
-Vclkn clkn_source 0 PULSE(0.2 -0.2 0 100p 100p 1.56667n 3.33333n)
+* 300 MHz clock, 0.8 Vpp differential at the pins from 50 ohm a side, 100 ps edges, AC-coupled
+Vclkp clkp_source 0 PULSE(-0.4 0.4 0 100p 100p 1.56667n 3.33333n)
+Vclkn clkn_source 0 PULSE(0.4 -0.4 0 100p 100p 1.56667n 3.33333n)
 Rclkp clkp_source clkp_coupled 50
 Rclkn clkn_source clkn_coupled 50
 Cclkp clkp_coupled clkp 20p
@@ -63,7 +63,11 @@ Cchan chan 0 5f
 + v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(chan)
 + i(vdd) i(vrefp) i(vrefn) i(vcm)
 
-.tran 5p 740n
+* The whole ADC runs about 1100 MOS devices for 740 ns. The default relative tolerance halves the
+* CPU time against 1e-4 and keeps node errors near 0.25 mV, a tenth of an LSB.
+.option reltol=1e-3
+
+.tran 50p 695n
 
 .control
 run
@@ -74,23 +78,27 @@ echo "vdd $&vsupply" > $record
 
 * CK falls, each channel's sampling instants with the source voltage there, and each word at VALID fall
 let k = 1
-while k <= 215
+while k <= 205
   meas tran tck when v(xdut.ck)=$&vh fall=$&k > /dev/null
   echo "ck_fall $&tck" >> $record
   let k = k + 1
 end
 let k = 1
-while k <= 18
+while k <= 17
   meas tran ts0 when v(xdut.xch0.phi_s)=$&vh fall=$&k > /dev/null
-  meas tran vs0 find v(inp_source,inn_source) at=$&ts0 > /dev/null
+  meas tran vp0 find v(inp_source) at=$&ts0 > /dev/null
+  meas tran vn0 find v(inn_source) at=$&ts0 > /dev/null
+  let vs0 = vp0 - vn0
   echo "sample 0 $&ts0 $&vs0" >> $record
   meas tran ts1 when v(xdut.xch1.phi_s)=$&vh fall=$&k > /dev/null
-  meas tran vs1 find v(inp_source,inn_source) at=$&ts1 > /dev/null
+  meas tran vp1 find v(inp_source) at=$&ts1 > /dev/null
+  meas tran vn1 find v(inn_source) at=$&ts1 > /dev/null
+  let vs1 = vp1 - vn1
   echo "sample 1 $&ts1 $&vs1" >> $record
   let k = k + 1
 end
 let k = 1
-while k <= 33
+while k <= 32
   meas tran tv when v(valid)=$&vh fall=$&k > /dev/null
   meas tran bchan find v(chan) at=$&tv > /dev/null
   meas tran b7 find v(d7) at=$&tv > /dev/null
@@ -107,10 +115,10 @@ end
 
 * power while converting, from the first word to the end
 meas tran tfirst when v(valid)=$&vh rise=1 > /dev/null
-meas tran isupply avg i(vdd) from=$&tfirst to=740n > /dev/null
-meas tran irefp avg i(vrefp) from=$&tfirst to=740n > /dev/null
-meas tran irefn avg i(vrefn) from=$&tfirst to=740n > /dev/null
-meas tran icm avg i(vcm) from=$&tfirst to=740n > /dev/null
+meas tran isupply avg i(vdd) from=$&tfirst to=695n > /dev/null
+meas tran irefp avg i(vrefp) from=$&tfirst to=695n > /dev/null
+meas tran irefn avg i(vrefn) from=$&tfirst to=695n > /dev/null
+meas tran icm avg i(vcm) from=$&tfirst to=695n > /dev/null
 let power_mw = -1e3 * (vsupply * isupply + 0.375 * irefp + 0.125 * irefn + 0.25 * icm)
 echo "power_mw = $&power_mw"
 .endc

@@ -1,0 +1,92 @@
+* delay_line testbench: receiver, delay pair and both clock drivers through every code of both ranges
+.include $ROOT/spice/clock_receiver.sp
+.include $ROOT/spice/delay_line.sp
+.include $ROOT/spice/clock_driver.sp
+.include $ROOT/spice/delay_pair.sp
+
+.param per=3.333n start=0.2n edge=100p
+.param shift={start+0.3n}
+.param tstop={start+129*per+1.6n}
+.param wide=0
+
+Vdd vdd 0 {vdd}
+Vhalf hv 0 {vdd/2}
+
+* bench clock, 0.8 Vpp differential into the termination, AC-coupled
+Vclkp sp 0 pulse(-0.4 0.4 {start} {edge} {edge} {per/2-edge} {per})
+Vclkn sn 0 pulse(0.4 -0.4 {start} {edge} {edge} {per/2-edge} {per})
+Rsp sp spc 50
+Rsn sn snc 50
+Ccp spc clkp 100p
+Ccn snc clkn 100p
+
+Xrx clkp clkn ck vdd 0 clock_receiver
+
+* logic input on CK
+XMln lg ck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp lg ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Clg lg 0 2f
+
+* codes: one code per two cycles, changed 0.3 ns after the rising edge that follows a measured edge
+* Both lines step together. The fine range runs first, then the deck reruns with RANGE high.
+Vb5 b5 0 pulse(0 {vdd} {shift+65*per} {edge} {edge} {64*per-edge} {128*per})
+Vb4 b4 0 pulse(0 {vdd} {shift+33*per} {edge} {edge} {32*per-edge} {64*per})
+Vb3 b3 0 pulse(0 {vdd} {shift+17*per} {edge} {edge} {16*per-edge} {32*per})
+Vb2 b2 0 pulse(0 {vdd} {shift+9*per} {edge} {edge} {8*per-edge} {16*per})
+Vb1 b1 0 pulse(0 {vdd} {shift+5*per} {edge} {edge} {4*per-edge} {8*per})
+Vb0 b0 0 pulse(0 {vdd} {shift+3*per} {edge} {edge} {2*per-edge} {4*per})
+Vrg rg 0 {wide*vdd}
+Rb5 b5 code5 1k
+Rb4 b4 code4 1k
+Rb3 b3 code3 1k
+Rb2 b2 code2 1k
+Rb1 b1 code1 1k
+Rb0 b0 code0 1k
+Rrg rg range 1k
+
+Xpair ck out0 out1 code5 code4 code3 code2 code1 code0 code5 code4 code3 code2 code1 code0 range vdd 0 delay_pair
+
+* SEL high in even cycles so PHI_S falls once per code
+Vsel ss 0 pulse(0 {vdd} {start+2*per+logic_delay} 50p 50p {per-50p} {2*per})
+Rsel ss sel 1k
+Ven en 0 0
+Rsel0 sel sel0 10
+Rsel1 sel sel1 10
+
+Xcd0 out0 ck sel0 en phis0 phib0 cmpck0 vdd 0 clock_driver
+Xcd1 out1 ck sel1 en phis1 phib1 cmpck1 vdd 0 clock_driver
+
+* sampler and comparator replicas on each clock driver
+* Both top-plate switches are one 8 um device and both input switches one 16 um device, to save simulation time.
+.subckt loads phis phib cmpck vdd
+XMs cm phis top 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMb vin phib bot 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMdn dx phib 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMdp dx phib vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMcn cx cmpck 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMcp cx cmpck vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+Vcm cm 0 0.25
+Vin vin 0 0.25
+Ctop top 0 400f
+Cbot bot 0 400f
+.ends loads
+Xld0 phis0 phib0 cmpck0 vdd loads
+Xld1 phis1 phib1 cmpck1 vdd loads
+
+.save v(ck) v(phis0) v(phis1) v(hv)
+* The default charge tolerance leaves 0.2 ps of integration noise on the code steps, too much for the
+* fine range. The wide range, with steps of 3 ps and more, runs at the default to save time.
+.option chgtol=1e-15 trtol=3
+.tran 20p {tstop}
+
+.control
+run
+wrdata delay_fine.txt v(ck) v(phis0) v(phis1) v(hv)
+alterparam wide=1
+reset
+option chgtol=1e-14 trtol=7
+run
+wrdata delay_wide.txt v(ck) v(phis0) v(phis1) v(hv)
+.endc
+
+.end

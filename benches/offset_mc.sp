@@ -1,0 +1,141 @@
+* offset_mc: each channel's input-referred offset, bisected in single sample-and-compare runs
+.include $ROOT/spice/clock_driver.sp
+.include $ROOT/spice/sampler_cdac.sp
+.include $ROOT/spice/comparator.sp
+.include $ROOT/spice/channel.sp
+
+VDD vdd 0 {vdd}
+Vhalf half 0 {vdd/2}
+
+* references, 5 ohm each
+Vrefp refp_source 0 0.375
+Rrefp refp_source refp 5
+Vrefn refn_source 0 0.125
+Rrefn refn_source refn 5
+Vcm cm_source 0 0.25
+Rcm cm_source cm 5
+
+* inputs, one pair of 50 ohm sources a channel, moved by the bisection below
+Vinp0 inp0_source 0 0.25
+Vinn0 inn0_source 0 0.25
+Vinp1 inp1_source 0 0.25
+Vinn1 inn1_source 0 0.25
+Rinp0 inp0_source vinp0 50
+Rinn0 inn0_source vinn0 50
+Rinp1 inp1_source vinp1 50
+Rinn1 inn1_source vinn1 50
+
+* clocks, 50 ps edges through 100 ohm
+* The CKD low pulse at 0.05 ns clears the sampling flip-flop with SEL low. SEL then rises,
+* the CKD fall at 0.9 ns samples, CMPEN rises and the CK fall at 2.2 ns fires the comparators.
+Vckd0 ckd0_source 0 PWL(0 {vdd} 0.05n {vdd} 0.1n 0 0.3n 0 0.35n {vdd} 0.9n {vdd} 0.95n 0)
+Vckd1 ckd1_source 0 PWL(0 {vdd} 0.05n {vdd} 0.1n 0 0.3n 0 0.35n {vdd} 0.9n {vdd} 0.95n 0)
+Vck ck_source 0 PWL(0 {vdd} 2.2n {vdd} 2.25n 0)
+Vsel sel_source 0 PWL(0 0 0.4n 0 0.45n {vdd})
+Vcmpen cmpen_source 0 PWL(0 0 1.9n 0 1.95n {vdd})
+Rckd0 ckd0_source ckd0 100
+Rckd1 ckd1_source ckd1 100
+Rck ck_source ck 100
+Rsel0 sel_source sel0 100
+Rsel1 sel_source sel1 100
+Rcmpen0 cmpen_source cmpen0 100
+Rcmpen1 cmpen_source cmpen1 100
+
+* DAC held at CM, trims zero
+Xch0 ckd0 ck sel0 cmpen0 vinp0 vinn0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ refp refn cm cmp0 vdd 0 channel
+Xch1 ckd1 ck sel1 cmpen1 vinp1 vinn1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ refp refn cm cmp1 vdd 0 channel
+
+* logic inputs on CMP0 and CMP1, one inverter and its wire each
+XMl0n cmp0b cmp0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMl0p cmp0b cmp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMl1n cmp1b cmp1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMl1p cmp1b cmp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Cw0 cmp0 0 4f
+Cw1 cmp1 0 4f
+
+* comparator output latches start low
+.ic v(cmp0)=0 v(cmp1)=0
+
+.save v(half) v(cmp0) v(cmp1)
+
+.control
+* The input moves with alter on the sources only. A reset or alterparam may reload the
+* circuit and redraw the mismatch, and the bisection would then chase a moving target.
+* Decisions are kept in shell variables because destroy clears every vector of the run.
+let lsb = 0.5 / 256
+let steps = 9
+set lo0 = -8
+set hi0 = 8
+set lo1 = -8
+set hi1 = 8
+set ones0 = 0
+set ones1 = 0
+let k = 0
+while k <= steps
+  if k < steps
+    let x0 = ($lo0 + $hi0) / 2
+    let x1 = ($lo1 + $hi1) / 2
+  else
+    let x0 = 0
+    let x1 = 0
+  end
+  let vp0 = 0.25 + x0 * lsb / 2
+  let vn0 = 0.25 - x0 * lsb / 2
+  let vp1 = 0.25 + x1 * lsb / 2
+  let vn1 = 0.25 - x1 * lsb / 2
+  alter vinp0 dc = vp0
+  alter vinn0 dc = vn0
+  alter vinp1 dc = vp1
+  alter vinn1 dc = vn1
+  tran 50p 3.5n
+  let vh = v(half)[0]
+  let last = length(v(cmp0)) - 1
+  let d0 = v(cmp0)[last] gt vh
+  let d1 = v(cmp1)[last] gt vh
+  set decision0 = "$&d0"
+  set decision1 = "$&d1"
+  destroy all
+
+  if k = 0
+    set first0 = $decision0
+    set first1 = $decision1
+  end
+  if k < steps
+    let ones = $ones0 + $decision0
+    set ones0 = "$&ones"
+    let ones = $ones1 + $decision1
+    set ones1 = "$&ones"
+    if $decision0
+      set hi0 = "$&x0"
+    else
+      set lo0 = "$&x0"
+    end
+    if $decision1
+      set hi1 = "$&x1"
+    else
+      set lo1 = "$&x1"
+    end
+  else
+    let repeat_ok = ($decision0 eq $first0) and ($decision1 eq $first1)
+  end
+  let k = k + 1
+end
+
+* a channel whose decisions never changed has no crossing inside +-8 LSB
+let found0 = ($ones0 gt 0) and ($ones0 lt steps)
+let found1 = ($ones1 gt 0) and ($ones1 lt steps)
+let offset0_lsb = ($lo0 + $hi0) / 2
+let offset1_lsb = ($lo1 + $hi1) / 2
+let difference_lsb = offset1_lsb - offset0_lsb
+echo "repeat_ok = $&repeat_ok"
+if found0 and found1
+  echo "offset0_lsb = $&offset0_lsb"
+  echo "offset1_lsb = $&offset1_lsb"
+  echo "difference_lsb = $&difference_lsb"
+else
+  echo "offset search found no crossing within 8 LSB: channel 0 $&found0, channel 1 $&found1"
+end
+.endc
+.end

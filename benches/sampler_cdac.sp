@@ -1,0 +1,77 @@
+* sampler_cdac: tracking time constant and 64 LSB DAC settling
+.include $ROOT/spice/sampler_cdac.sp
+.include $ROOT/spice/comparator.sp
+
+VDD vdd 0 {vdd}
+Vhalf half 0 {vdd/2}
+
+* references, 5 ohm each
+Vrefp refp_source 0 0.375
+Rrefp refp_source refp 5
+Vrefn refn_source 0 0.125
+Rrefn refn_source refn 5
+Vcm cm_source 0 0.25
+Rcm cm_source cm 5
+
+* input: a 64 LSB differential step at 1 ns, 50 ohm a side, then held through sampling
+.param lsb = 1.953125m
+Vinp inp_source 0 PWL(0 0.25 1n 0.25 1.01n {0.25 + 32 * lsb})
+Vinn inn_source 0 PWL(0 0.25 1n 0.25 1.01n {0.25 - 32 * lsb})
+Rinp inp_source vinp 50
+Rinn inn_source vinn 50
+
+* switch phases: PHI_S falls at 3 ns, PHI_B 150 ps later, 40 ps edges through 200 ohm
+Vphis phis_source 0 PWL(0 {vdd} 3n {vdd} 3.04n 0)
+Vphib phib_source 0 PWL(0 {vdd} 3.15n {vdd} 3.19n 0)
+Rphis phis_source phi_s 200
+Rphib phib_source phi_b 200
+
+* UP6 from a logic output inverter, rising at 4.5 ns
+Vup6 up6_source 0 PWL(0 {vdd} 4.5n {vdd} 4.53n 0)
+XMupn up6 up6_source 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMupp up6 up6_source vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+XDUT vinp vinn phi_s phi_b up6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ refp refn cm topp topn vdd 0 sampler_cdac
+
+* comparator load, held in reset
+Rclk clk 0 200
+XCMP topn topp clk outp outn vdd 0 comparator
+.ic v(outp)=0
+
+.save v(half) v(topp) v(topn) v(xdut.bp6) v(xdut.bn6) v(up6) v(inp_source) v(inn_source)
+.tran 10p 8n
+
+.control
+run
+let vh = v(half)[0]
+
+* tracking: the 64 LSB step on the group 6 capacitors
+let vcap = v(xdut.bp6) - v(topp) - v(xdut.bn6) + v(topn)
+meas tran vcap0 find vcap at=0.9n
+meas tran vcap1 find vcap at=2.9n
+let v75 = vcap0 + 0.75 * (vcap1 - vcap0)
+let v95 = vcap0 + 0.95 * (vcap1 - vcap0)
+meas tran t75 when vcap=$&v75 rise=1
+meas tran t95 when vcap=$&v95 rise=1
+let track_tau_ps = (t95 - t75) / ln(5) * 1e12
+
+* settling after UP6: last time the top-plate difference is more than step/256 from its end value
+let vtop = v(topp) - v(topn)
+meas tran tup when v(up6)=$&vh rise=1
+meas tran vstart find vtop at=4.45n
+meas tran vend find vtop at=7.9n
+let step = vend - vstart
+let band = abs(step) / 256
+let above = abs(vtop - vend) - band
+meas tran tsettle when above=0 cross=last
+let settle_ps = (tsettle - tup) * 1e12
+let step_mv = step * 1e3
+let residual_lsb = 64 * vend / step
+
+echo "track_tau_ps = $&track_tau_ps"
+echo "settle_ps = $&settle_ps"
+echo "step_mv = $&step_mv"
+echo "residual_lsb = $&residual_lsb"
+.endc
+.end
