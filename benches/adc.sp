@@ -63,9 +63,10 @@ Cchan chan 0 5f
 + v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(chan)
 + i(vdd) i(vrefp) i(vrefn) i(vcm)
 
-* The whole ADC runs about 1100 MOS devices for 740 ns. The default relative tolerance halves the
-* CPU time against 1e-4 and keeps node errors near 0.25 mV, a tenth of an LSB.
-.option reltol=1e-3
+* The whole ADC runs about 1100 MOS devices for 695 ns. The default relative tolerance halves the
+* CPU time against 1e-4 and keeps node errors near 0.25 mV, a tenth of an LSB. Without a 1 Tohm
+* shunt on every node the operating point fails at slow_cold, even at a tolerance of 1e-4.
+.option reltol=1e-3 rshunt=1e12
 
 .tran 50p 695n
 

@@ -22,7 +22,36 @@ inverters on every pin.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run` in one
+whole CI run on a clean clone with the seeds that signoff assigns. Corners: typical (tt, 1.20 V,
+27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -40 C).
+
+| Row | Limit | Figure | Bench and corners | State |
+|---|---|---|---|---|
+| Wide range span | >= 120 ps | 174.3 ps (fast_cold) to 321.5 ps (slow_hot) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Wide range monotonic | step >= 0 ps | smallest step 2.47 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Fine range smallest step | >= 0.25 ps | 0.474 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Fine range largest step | <= 1.2 ps | 1.032 ps (slow_hot) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Fine range span | >= 25 ps | 31.3 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Insertion, wide code 63 (own row) | <= 1350 ps | 1102 ps (slow_hot) | delay_line, 4 corners | met |
+| Insertion, fine code 0 (own row) | >= 300 ps | 331 ps (fast_cold) | delay_line, 4 corners | met |
+| Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma SKEW_SIGMA ps | skew_mc, slow_cold, seeds 1 to 60 | met |
+| Linearity at typical | <= 2 LSB | LIN_TYP | adc, typical | LIN_TYP_STATE |
+| Linearity at every corner | <= 2 LSB | LIN_ALL | adc, 4 corners | LIN_ALL_STATE |
+| Power at typical | <= 1.5 mW | POWER mW (transistors; the logic's own power awaits the flow) | adc, typical | met |
+| Inter-channel offset sigma | <= 2 LSB | OFFSET_SIGMA LSB | offset_mc, typical, seeds 1 to 30 | open |
+| Model delay agreement | <= 1.5 ps | not built | model | open |
+| SNDR at 24.4 MHz (model) | >= 46 dB | not built | model_mc | open |
+| SFDR at 24.4 MHz (model, stretch) | >= 55 dB | not built | model_mc | stretch |
+| Logic bench failures | 0 | 0 of 4819 checks | logic_bench | met |
+| Logic unknown outputs after reset | 0 | 0 | logic_reset | met |
+| Logic slack and routing | >= 0 ns, 0 | not built | logic_flow | open |
+
+The whole ADC converts a 1.1 MHz full-scale sine in one ngspice transient with every analog block as
+transistors and the logic in d_cosim. At typical the fitted gain is FIT_GAIN and the offset FIT_OFFSET
+LSB, and every sample lies INSERTION ps after its CK falling edge. `signoff/pending` lists what is
+open and why. The block figures behind the budgets (receiver, clock driver, sampler and comparator)
+are in doc/failures.md where they miss.
 
 ## Set-up
 
@@ -49,4 +78,14 @@ every configuration in `signoff/`.
 
 ## CPU time
 
-CPU_TABLE
+Measured while CI ran everything else on the same 8 cores, so a quiet machine is faster.
+
+| Bench | What it simulates | CPU each run | Runs in CI |
+|---|---|---|---|
+| delay_line | receiver, delay pair, both clock drivers, 256 codes | 19 to 21 min | 4 |
+| skew_mc | receiver, delay pair, both clock drivers, 3 frames | SKEW_CPU s | 60 |
+| adc | the whole ADC, 695 ns | ADC_CPU min | 4 |
+| offset_mc | both channels' front ends, 10 sample-and-compare runs | OFFSET_CPU s | 30 |
+| logic_bench, logic_reset | Icarus | under 1 s | 1 each |
+
+CI_WALL

@@ -35,3 +35,75 @@ now uses distinct names, explicit `if` blocks and scalars.
 **The cosimulation library was not found outside signoff.** The plain runner replaced `$ROOT` in the
 deck only, and the wrapper that names the library is an included file. orgel.corner now inlines the
 project files that a deck includes, as signoff does.
+
+## Clock receiver and clock driver
+
+**Receiver duty cycle and power.** The first receiver gave a 58 % duty cycle at 0.42 mW. A single
+pseudo-differential stage never switched fully off, and the bias resistors were four times too small.
+Two complementary halves with a weak cross-coupled pair and resized resistors fixed both.
+
+**Receiver edges at the slow corners.** Once the top-level CK wire was loaded the edges took 99 to
+108 ps. A larger output inverter brought them to 70 to 77 ps.
+
+**Termination at 64 ohm.** The contact resistance of the rppd heads had been left out. A shorter body
+gives 49.9 ohm.
+
+**PHI_B lagged PHI_S by 576 ps.** The delay stages had 0.6 um channels. At 0.25 um the lag is 236 ps
+at typical and still at least 158 ps at fast_cold.
+
+## Delay line
+
+**fast_cold insertion below 300 ps.** Code 0 gave 284 ps. Longer channels in the first and third
+stages raised it to 331 ps.
+
+**fast_cold wide span too close to 135 ps.** A coarse factor of 5 gave 145 ps. The fine bank now stays
+switched in the wide range and the coarse bank holds 5 x 2^i units, so every wide bit weighs
+6 x 2^i fine units and the span is 174 ps. This also saves 24 simulated devices of decode.
+
+**Decode cost.** Idle decode gates cost as much to simulate as switching ones. MIM decoupling of the
+control lines in place of MOS decoupling, and the shared fine bank, cut the line from 304 to 246
+devices.
+
+**Fine steps read noisy.** At default tolerances the fine steps read 0.14 to 0.73 ps where the true
+step was 0.42 ps. The fine pass of the delay_line bench runs with a charge tolerance of 1e-15 and a
+truncation factor of 3, which leaves a step spread of 0.036 ps.
+
+## Sampler, DAC and comparator
+
+**Comparator too slow.** The first comparator took 1.1 ns at typical. At turn-on the input pair's
+channel charge pulls the X nodes below ground, and the latch works near threshold at 1.08 V. A
+stronger clock inverter and wider latches with 0.18 um and 0.26 um channels helped, but the slow
+corners still take about 1.4 ns against the 0.6 ns budget. This stays open.
+
+**Comparator offset too large.** A 24 um input pair gave 3.5 mV sigma, because the preamplifier gain
+was too low to hide the latch mismatch. A 48 um single-finger pair gives 1.78 mV. Splitting the pair
+into fingers cut the X-node capacitance and doubled the offset, so it stays one finger. The channel
+offset is still about 1.4 LSB against the 1.0 LSB budget.
+
+**DAC settling took 1.65 ns at slow_cold.** Minimum gates drove large switch drivers, and minimum CM
+switches on the trim capacitors left a 220 ps tail. A tapered decode and trim switches scaled per
+unit bring the 64 LSB step to 0.25 LSB in 736 ps.
+
+**Offset trim steps short.** A trim step moves the threshold by 0.40 to 0.44 LSB, not 0.5 LSB,
+because the trim capacitors share the top plates' parasitic attenuation. This stays open.
+
+**offset_mc bisection clustered.** ngspice reads `let a = x > y` as a redirect to a file, and loop
+vectors vanish after `destroy all`. The bisection uses `gt` and keeps its state in shell variables.
+
+## Whole ADC
+
+**The adc bench ran for hours.** A 5 ps transient step and a relative tolerance of 1e-4 took 6.7 CPU
+minutes for the first 40 ns. Device evaluation of about 1100 PSP transistors is 86 % of the time, so
+neither plain capacitors in place of the MIM models nor another integration method helped, and KLU
+failed the operating point. A 50 ps maximum step with the default relative tolerance brings the whole
+run to about 50 CPU minutes.
+
+**The sampling record lost its input voltages.** `meas find` does not accept a differential vector
+such as `v(a,b)`, so the first whole-ADC run wrote no source voltage at the sampling instants. The
+bench now measures both sources and subtracts.
+
+**The operating point failed at slow_cold.** With the default relative tolerance, and also at 1e-4,
+gmin stepping, source stepping and the pseudo-transient all failed at slow_cold, and the run went on
+with no clock. Starting from zero with a supply ramp left the receiver stuck high. A 1 Tohm shunt on
+every node (`rshunt=1e12`) lets the operating point converge. Its leakage moves a 280 fF sampled
+charge by far less than a microvolt over a conversion.
