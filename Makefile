@@ -43,12 +43,14 @@ typical: $(VENV) rtl
 	$(PYTHON) -m orgel.linearity build/run/adc/typical/adc_edges.txt
 
 corners: $(VENV) rtl
-	$(foreach corner,$(CORNERS),$(call plain_run,delay_line,$(corner))
-	cd build/run/delay_line/$(corner) && $(PYTHON) -m orgel.delay
-	)
-	$(foreach corner,$(OTHER_CORNERS),$(call plain_run,adc,$(corner))
-	$(PYTHON) -m orgel.linearity build/run/adc/$(corner)/adc_edges.txt
-	)
+	for corner in $(CORNERS); do \
+	    $(MAKE) --no-print-directory run BENCH=delay_line CORNER=$$corner && \
+	    (cd build/run/delay_line/$$corner && $(PYTHON) -m orgel.delay) || exit 1; \
+	done
+	for corner in $(OTHER_CORNERS); do \
+	    $(MAKE) --no-print-directory run BENCH=adc CORNER=$$corner && \
+	    $(PYTHON) -m orgel.linearity build/run/adc/$$corner/adc_edges.txt || exit 1; \
+	done
 
 mc: $(VENV)
 	$(call plain_run,skew_mc,slow_cold,$(SEED))

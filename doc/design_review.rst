@@ -25,14 +25,14 @@ Serious
        output at least 100 ps later, so every sampling edge is a receiver edge.
      - ``adc`` prints ``insertion0_ps``, ``insertion1_ps`` and ``spacing_error_ps`` from each word's own
        PHI_S crossing; ``skew_mc`` drives SEL at the frame rate.
-     - run at typical
+     - done, 4 corners
    * - R2
      - The DAC settles only in the CK high phase less the logic's clock-to-output, about 0.9 ns at the
        slow corners.
      - Settle a 64 LSB step to 0.25 LSB within 0.8 ns at the slow corners. Every d_cosim bridge uses the
        locked corner parameter ``logic_delay``.
      - ``adc`` at every corner; the sampler bench prints the settling.
-     - typical only; other corners pending
+     - linearity met at 4 corners; settling 736 ps at slow_cold
    * - R3
      - An ideal quantizer sampled at the CK edge shows up to 1.3 LSB of error that no fit removes.
      - The ideal quantizer takes the source voltage at each word's own PHI_S crossing, measured in the
@@ -56,8 +56,9 @@ Serious
        pass the next rising edge.
      - CK falling to PHI_S falling is at most 1.35 ns at the slow corners at wide code 63 and at least
        0.3 ns at fast_cold at code 0, with a coarse factor of 5 or 6.
-     - ``delay_line`` prints ``insertion_ps`` and ``insertion_min_ps`` at every corner.
-     - see the results table
+     - ``delay_line`` prints ``insertion_ps`` and ``insertion_min_ps`` at every corner, held by the
+       project's rows insertion_max and insertion_min.
+     - met, 1102 ps and 331 ps
    * - R7
      - Kit flip-flops at 300 MHz need 0.35 to 0.6 mW, which the transistor-only power budget left out.
      - Transistor budget 0.90 mW, logic 0.50 mW from the flow, whole IP at most 1.5 mW as a project goal.
@@ -68,7 +69,7 @@ Serious
      - Corners typical, slow_cold, slow_hot and fast_cold, with a fine LSB of at least 0.45 ps at
        fast_cold.
      - ``delay_line`` and ``adc`` at all four corners; crossed corners outside CI.
-     - see the results table
+     - four corners met; crossed corners not run yet
 
 Minor
 -----
@@ -86,12 +87,12 @@ Minor
      - Minimum-length StrongARM latch devices stall near threshold at slow_cold.
      - Latch devices longer than minimum.
      - comparator bench decision time at the slow corners.
-     - see the comparator file
+     - open, about 1.4 ns against 0.6 ns
    * - m2
      - An NMOS varactor at a 0 V control line loads falling transitions almost alone.
      - Banks on the stage nodes that fall on the sampling edge, delays from CK falling to PHI_S falling.
      - ``delay_line`` at every corner.
-     - done at typical
+     - done
    * - m3
      - Comparator and kT/C noise together cost 1.4 dB, not 1.0 dB.
      - Comparator noise budget 0.11 LSB.
@@ -126,7 +127,7 @@ Minor
      - A true inter-channel sigma of 1.7 LSB reads above 2 LSB in 8 % of 30-draw estimates.
      - Untrimmed comparator offset budget 1.0 LSB per channel.
      - ``offset_mc``.
-     - see the results table
+     - open, inter-channel sigma 2.47 LSB
    * - m10
      - Minimum-size MIM units give kT/C of 0.104 LSB at 85 C.
      - Units of at least 1.2 um.
@@ -148,7 +149,7 @@ Minor
        negative.
      - Control lines driven in proportion to their bank and decoupled locally.
      - ``wide_monotonic`` at every corner.
-     - see the results table
+     - met, smallest wide step 2.47 ps
 
 Second reading
 --------------

@@ -3,10 +3,10 @@
 orgel-skew is a two-way time-interleaved 8-bit SAR ADC for IHP SG13G2. Two identical channels each
 convert at 25 MS/s, six cycles of a 300 MHz master clock apart, so the pair delivers 50 MS/s as the IF
 digitizer of a low-IF receiver. Each channel takes its sampling edge from its own varactor-loaded
-inverter delay line with a 6-bit code and a range pin. With RANGE high every code bit switches a
-coarse varactor five times the fine one, so a channel whose skew outgrows the fine range at 1.08 V
-is still trimmed instead of pinned at code zero. The calibration that sets the codes runs in Python
-on a model of the converter, not on chip.
+inverter delay line with a 6-bit code and a range pin. With RANGE high every code bit also switches
+a coarse varactor five times its fine one, so each bit weighs six times as much, and a channel whose
+skew outgrows the fine range at 1.08 V is still trimmed instead of pinned at code zero. The
+calibration that sets the codes runs in Python on a model of the converter, not on chip.
 
 ```
 CLKP/CLKN -> clock_receiver -> CK -+-> delay_line 0 -> clock_driver 0 -> sampler_cdac 0 -> comparator 0 -+
@@ -35,11 +35,11 @@ whole CI run on a clean clone with the seeds that signoff assigns. Corners: typi
 | Fine range span | >= 25 ps | 31.3 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
 | Insertion, wide code 63 (own row) | <= 1350 ps | 1102 ps (slow_hot) | delay_line, 4 corners | met |
 | Insertion, fine code 0 (own row) | >= 300 ps | 331 ps (fast_cold) | delay_line, 4 corners | met |
-| Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma SKEW_SIGMA ps | skew_mc, slow_cold, seeds 1 to 60 | met |
-| Linearity at typical | <= 2 LSB | LIN_TYP | adc, typical | LIN_TYP_STATE |
-| Linearity at every corner | <= 2 LSB | LIN_ALL | adc, 4 corners | LIN_ALL_STATE |
-| Power at typical | <= 1.5 mW | POWER mW (transistors; the logic's own power awaits the flow) | adc, typical | met |
-| Inter-channel offset sigma | <= 2 LSB | OFFSET_SIGMA LSB | offset_mc, typical, seeds 1 to 30 | open |
+| Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma 11.9 ps | skew_mc, slow_cold, seeds 1 to 60 | met |
+| Linearity at typical | <= 2 LSB | 0.73 LSB | adc, typical | met |
+| Linearity at every corner | <= 2 LSB | 0.73 (typical), 1.44 (slow_cold), 0.74 (slow_hot), 0.87 LSB (fast_cold) | adc, 4 corners | met |
+| Power at typical | <= 1.5 mW | 0.78 mW (transistors; the logic's own power awaits the flow) | adc, typical | met |
+| Inter-channel offset sigma | <= 2 LSB | 2.47 LSB (channel sigmas 1.97 and 1.47 LSB) | offset_mc, typical, seeds 1 to 30 | open |
 | Model delay agreement | <= 1.5 ps | not built | model | open |
 | SNDR at 24.4 MHz (model) | >= 46 dB | not built | model_mc | open |
 | SFDR at 24.4 MHz (model, stretch) | >= 55 dB | not built | model_mc | stretch |
@@ -48,10 +48,11 @@ whole CI run on a clean clone with the seeds that signoff assigns. Corners: typi
 | Logic slack and routing | >= 0 ns, 0 | not built | logic_flow | open |
 
 The whole ADC converts a 1.1 MHz full-scale sine in one ngspice transient with every analog block as
-transistors and the logic in d_cosim. At typical the fitted gain is FIT_GAIN and the offset FIT_OFFSET
-LSB, and every sample lies INSERTION ps after its CK falling edge. `signoff/pending` lists what is
-open and why. The block figures behind the budgets (receiver, clock driver, sampler and comparator)
-are in doc/failures.md where they miss.
+transistors and the logic in d_cosim. At typical the fitted gain is 0.982 and the offset -0.10 LSB,
+every sample lies 670 ps after its CK falling edge, and the two channels' samples lie within 3.5 ps
+of six cycles apart. The first word after reset is channel 0 and the channels then alternate.
+`signoff/pending` lists what is open and why. Block budgets that are still missed (comparator speed
+and offset, offset trim step, comparator power) are described in doc/failures.md.
 
 ## Set-up
 
@@ -82,10 +83,11 @@ Measured while CI ran everything else on the same 8 cores, so a quiet machine is
 
 | Bench | What it simulates | CPU each run | Runs in CI |
 |---|---|---|---|
-| delay_line | receiver, delay pair, both clock drivers, 256 codes | 19 to 21 min | 4 |
-| skew_mc | receiver, delay pair, both clock drivers, 3 frames | SKEW_CPU s | 60 |
-| adc | the whole ADC, 695 ns | ADC_CPU min | 4 |
-| offset_mc | both channels' front ends, 10 sample-and-compare runs | OFFSET_CPU s | 30 |
+| delay_line | receiver, delay pair, both clock drivers, 256 codes | 17 to 20 min | 4 |
+| skew_mc | receiver, delay pair, both clock drivers, 3 frames | 63 to 107 s | 60 |
+| adc | the whole ADC, 695 ns | 37 to 44 min | 4 |
+| offset_mc | both channels' front ends, 10 sample-and-compare runs | 126 to 172 s | 30 |
 | logic_bench, logic_reset | Icarus | under 1 s | 1 each |
 
-CI_WALL
+One whole `.ci/run` on a clean clone took 64 minutes on 8 cores (396 CPU minutes), most of it
+the four adc runs, which start only after delay_line and skew_mc.
