@@ -66,7 +66,11 @@ Cchan chan 0 5f
 * The whole ADC runs about 1100 MOS devices for 695 ns. The default relative tolerance halves the
 * CPU time against 1e-4 and keeps node errors near 0.25 mV, a tenth of an LSB. Without a 1 Tohm
 * shunt on every node the operating point fails at slow_cold, even at a tolerance of 1e-4.
-.option reltol=1e-3 rshunt=1e12
+* ngspice drops trtol to 1 once XSPICE devices are present, which makes the truncation-error
+* control seven times tighter than usual. A charge tolerance of 1e-13 with trapezoidal
+* integration brings it back near the usual accuracy and halves the run time. Gear at the same
+* tolerance moved the slow_cold sampling edge by 27 ps, trapezoidal by 4 ps.
+.option reltol=1e-3 rshunt=1e12 chgtol=1e-13 method=trap
 
 .tran 50p 695n
 

@@ -6,19 +6,20 @@
 
 .param per=3.333n start=0.2n edge=100p
 .param shift={start+0.3n}
-.param tstop={start+129*per+1.6n}
-.param wide=0
+.param tstop={start+257*per+1.6n}
 
 Vdd vdd 0 {vdd}
 Vhalf hv 0 {vdd/2}
 
 * bench clock, 0.8 Vpp differential into the termination, AC-coupled
+* The coupling capacitors start at their mean charge, so the clock is centred from the first cycle.
 Vclkp sp 0 pulse(-0.4 0.4 {start} {edge} {edge} {per/2-edge} {per})
 Vclkn sn 0 pulse(0.4 -0.4 {start} {edge} {edge} {per/2-edge} {per})
 Rsp sp spc 50
 Rsn sn snc 50
 Ccp spc clkp 100p
 Ccn snc clkn 100p
+.ic v(spc)=0 v(snc)=0
 
 Xrx clkp clkn ck vdd 0 clock_receiver
 
@@ -28,14 +29,14 @@ XMlp lg ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 Clg lg 0 2f
 
 * codes: one code per two cycles, changed 0.3 ns after the rising edge that follows a measured edge
-* Both lines step together. The fine range runs first, then the deck reruns with RANGE high.
+* Both lines step together, through the fine range and then, in the same transient, the wide range.
 Vb5 b5 0 pulse(0 {vdd} {shift+65*per} {edge} {edge} {64*per-edge} {128*per})
 Vb4 b4 0 pulse(0 {vdd} {shift+33*per} {edge} {edge} {32*per-edge} {64*per})
 Vb3 b3 0 pulse(0 {vdd} {shift+17*per} {edge} {edge} {16*per-edge} {32*per})
 Vb2 b2 0 pulse(0 {vdd} {shift+9*per} {edge} {edge} {8*per-edge} {16*per})
 Vb1 b1 0 pulse(0 {vdd} {shift+5*per} {edge} {edge} {4*per-edge} {8*per})
 Vb0 b0 0 pulse(0 {vdd} {shift+3*per} {edge} {edge} {2*per-edge} {4*per})
-Vrg rg 0 {wide*vdd}
+Vrg rg 0 pwl(0 0 {shift+129*per} 0 {shift+129*per+edge} {vdd})
 Rb5 b5 code5 1k
 Rb4 b4 code4 1k
 Rb3 b3 code3 1k
@@ -74,19 +75,57 @@ Xld0 phis0 phib0 cmpck0 vdd loads
 Xld1 phis1 phib1 cmpck1 vdd loads
 
 .save v(ck) v(phis0) v(phis1) v(hv)
-* The default charge tolerance leaves 0.2 ps of integration noise on the code steps, too much for the
-* fine range. The wide range, with steps of 3 ps and more, runs at the default to save time.
-.option chgtol=1e-15 trtol=3
-.tran 20p {tstop}
+.tran 20p {tstop} 0 200p
 
+* tolerance windows
+* Each sampling edge is integrated at tight tolerances in the fine range, where the default ones put
+* 0.2 to 0.5 ps of noise on single steps, and at the default ones in the wide range. A window opens
+* 1 ns before the edge in the fine range, so the tail of the rising edge before it is tight too, and
+* 1.8 ns before it in the wide range, and it closes once both PHI_S are past 40 % of the supply.
+* The rest of the sweep only carries the circuit to the next edge, at loose tolerances.
 .control
-run
-wrdata delay_fine.txt v(ck) v(phis0) v(phis1) v(hv)
-alterparam wide=1
-reset
-option chgtol=1e-14 trtol=7
-run
-wrdata delay_wide.txt v(ck) v(phis0) v(phis1) v(hv)
+let period = 3.333e-9
+let finish = 0.2e-9 + 257 * period + 1.6e-9 - 1e-12
+let sample = 0
+while sample < 128
+  let edge = 0.2e-9 + (2 * sample + 2.5) * period
+  let opening = edge - 1.8e-9
+  if sample < 64
+    let opening = edge - 1e-9
+  end
+  let closing = edge + 1.6e-9
+  stop when time > $&opening
+  if sample = 0
+    run
+    let threshold = v(hv)[0] * 0.8
+  else
+    resume
+  end
+  delete all
+  if time[length(time) - 1] < opening
+    echo "delay_line: the transient ended before sample $&sample"
+    quit 1
+  end
+  if sample < 64
+    option chgtol=1e-15 trtol=3
+  else
+    option chgtol=1e-14 trtol=7
+  end
+  stop when v(phis0) < $&threshold when v(phis1) < $&threshold
+  stop when time > $&closing
+  resume
+  delete all
+  option chgtol=1e-13 trtol=7
+  let sample = sample + 1
+end
+if time[length(time) - 1] < finish
+  resume
+end
+if time[length(time) - 1] < finish
+  echo "delay_line: the transient ended early"
+  quit 1
+end
+wrdata delay_line.txt v(ck) v(phis0) v(phis1) v(hv)
 .endc
 
 .end

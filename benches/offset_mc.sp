@@ -26,13 +26,13 @@ Rinp1 inp1_source vinp1 50
 Rinn1 inn1_source vinn1 50
 
 * clocks, 50 ps edges through 100 ohm
-* The CKD low pulse at 0.05 ns clears the sampling flip-flop with SEL low. SEL then rises,
-* the CKD fall at 0.9 ns samples, CMPEN rises and the CK fall at 2.2 ns fires the comparators.
-Vckd0 ckd0_source 0 PWL(0 {vdd} 0.05n {vdd} 0.1n 0 0.3n 0 0.35n {vdd} 0.9n {vdd} 0.95n 0)
-Vckd1 ckd1_source 0 PWL(0 {vdd} 0.05n {vdd} 0.1n 0 0.3n 0 0.35n {vdd} 0.9n {vdd} 0.95n 0)
-Vck ck_source 0 PWL(0 {vdd} 2.2n {vdd} 2.25n 0)
-Vsel sel_source 0 PWL(0 0 0.4n 0 0.45n {vdd})
-Vcmpen cmpen_source 0 PWL(0 0 1.9n 0 1.95n {vdd})
+* Every run starts from the operating point with both samplers tracking and SEL high, so the
+* CKD fall at 20 ps samples. CK falls 2 ns later, once the DAC has settled at slow_cold.
+Vckd0 ckd0_source 0 PWL(0 {vdd} 0.02n {vdd} 0.07n 0)
+Vckd1 ckd1_source 0 PWL(0 {vdd} 0.02n {vdd} 0.07n 0)
+Vck ck_source 0 PWL(0 {vdd} 2.02n {vdd} 2.07n 0)
+Vsel sel_source 0 {vdd}
+Vcmpen cmpen_source 0 {vdd}
 Rckd0 ckd0_source ckd0 100
 Rckd1 ckd1_source ckd1 100
 Rck ck_source ck 100
@@ -58,12 +58,29 @@ Cw1 cmp1 0 4f
 * comparator output latches start low
 .ic v(cmp0)=0 v(cmp1)=0
 
-.save v(half) v(cmp0) v(cmp1)
+* operating point guesses: samplers tracking
+* The sampling flip-flop's slave latch is closed at the operating point, so either state solves
+* it. The guesses pick tracking, and the check below still fails a run that starts holding.
+.nodeset v(xch0.phi_s)={vdd} v(xch0.phi_b)={vdd} v(xch1.phi_s)={vdd} v(xch1.phi_b)={vdd}
++ v(xch0.xdriver.s1)=0 v(xch0.xdriver.s2)={vdd} v(xch1.xdriver.s1)=0 v(xch1.xdriver.s2)={vdd}
+
+.save v(half) v(cmp0) v(cmp1) v(xch0.phi_s) v(xch1.phi_s) v(xch0.cmpck) v(xch1.cmpck) i(vdd)
 
 .control
 * The input moves with alter on the sources only. A reset or alterparam may reload the
 * circuit and redraw the mismatch, and the bisection would then chase a moving target.
+* Each decision gets its own operating point. The comparator's tail node floats in reset and
+* remembers the last evaluation for microseconds. In a trial with several sample-and-compare
+* cycles in one transient, one channel's threshold sat more than 0.06 LSB from its first cycle.
 * Decisions are kept in shell variables because destroy clears every vector of the run.
+
+* A failed plain Newton solve leaves gmin stepping stranded at slow_cold, so the operating
+* point goes straight to gmin stepping.
+option noopiter
+
+* end a run once both comparators have fired and the supply current has died away
+stop when time > 2.7n when vdd#branch > -3e-5
+
 let lsb = 0.5 / 256
 let steps = 9
 set lo0 = -8
@@ -72,15 +89,12 @@ set lo1 = -8
 set hi1 = 8
 set ones0 = 0
 set ones1 = 0
+set broken = 0
+set same = 1
 let k = 0
-while k <= steps
-  if k < steps
-    let x0 = ($lo0 + $hi0) / 2
-    let x1 = ($lo1 + $hi1) / 2
-  else
-    let x0 = 0
-    let x1 = 0
-  end
+while k < steps
+  let x0 = ($lo0 + $hi0) / 2
+  let x1 = ($lo1 + $hi1) / 2
   let vp0 = 0.25 + x0 * lsb / 2
   let vn0 = 0.25 - x0 * lsb / 2
   let vp1 = 0.25 + x1 * lsb / 2
@@ -89,53 +103,100 @@ while k <= steps
   alter vinn0 dc = vn0
   alter vinp1 dc = vp1
   alter vinn1 dc = vn1
-  tran 50p 3.5n
+  tran 50p 6n 0 50p
+
+  * tracking at the operating point, fired, and both outputs at a rail
+  * The flags start failed, so a vector that a broken deck never made fails its check.
+  set tracked = 0
+  set complete = 0
+  set clean = 0
+  set agreed = 0
   let vh = v(half)[0]
   let last = length(v(cmp0)) - 1
+  let tracking = (v(xch0.phi_s)[0] gt 1.6 * vh) and (v(xch1.phi_s)[0] gt 1.6 * vh)
+  let fired = (v(xch0.cmpck)[last] gt 1.6 * vh) and (v(xch1.cmpck)[last] gt 1.6 * vh)
+  let level0 = v(cmp0)[last] / vh
+  let level1 = v(cmp1)[last] / vh
+  let settled = ((level0 lt 0.4) or (level0 gt 1.6)) and ((level1 lt 0.4) or (level1 gt 1.6))
   let d0 = v(cmp0)[last] gt vh
   let d1 = v(cmp1)[last] gt vh
+  let supply = -i(vdd)[0]
+  if tracking
+    set tracked = 1
+  end
+  if fired
+    set complete = 1
+  end
+  if settled
+    set clean = 1
+  end
   set decision0 = "$&d0"
   set decision1 = "$&d1"
+  set leak = "$&supply"
   destroy all
-
-  if k = 0
-    set first0 = $decision0
-    set first1 = $decision1
+  if $tracked = 0
+    echo "offset run $&k: a sampler was not tracking at the operating point"
+    set broken = 1
+    break
   end
-  if k < steps
-    let ones = $ones0 + $decision0
-    set ones0 = "$&ones"
-    let ones = $ones1 + $decision1
-    set ones1 = "$&ones"
-    if $decision0
-      set hi0 = "$&x0"
-    else
-      set lo0 = "$&x0"
-    end
-    if $decision1
-      set hi1 = "$&x1"
-    else
-      set lo1 = "$&x1"
-    end
+  if $complete = 0
+    echo "offset run $&k: a comparator clock had not risen when the run ended"
+    set broken = 1
+    break
+  end
+  if $clean = 0
+    echo "offset run $&k: a comparator output sat between the rails"
+    set broken = 1
+    break
+  end
+
+  * The operating-point supply current is the leakage of every device. It moves by 2e-4 over
+  * the input range but by 8e-3 between the first two draws at typical, so a redrawn circuit
+  * shows up as a jump of more than 1e-3 against the first run.
+  if k = 0
+    set leak0 = $leak
+  end
+  let agree = 0
+  let agree = abs(($leak) - ($leak0)) le 1e-3 * abs($leak0)
+  if agree
+    set agreed = 1
+  end
+  if $agreed = 0
+    set same = 0
+  end
+
+  let ones = $ones0 + $decision0
+  set ones0 = "$&ones"
+  let ones = $ones1 + $decision1
+  set ones1 = "$&ones"
+  if $decision0
+    set hi0 = "$&x0"
   else
-    let repeat_ok = ($decision0 eq $first0) and ($decision1 eq $first1)
+    set lo0 = "$&x0"
+  end
+  if $decision1
+    set hi1 = "$&x1"
+  else
+    set lo1 = "$&x1"
   end
   let k = k + 1
 end
 
-* a channel whose decisions never changed has no crossing inside +-8 LSB
-let found0 = ($ones0 gt 0) and ($ones0 lt steps)
-let found1 = ($ones1 gt 0) and ($ones1 lt steps)
-let offset0_lsb = ($lo0 + $hi0) / 2
-let offset1_lsb = ($lo1 + $hi1) / 2
-let difference_lsb = offset1_lsb - offset0_lsb
-echo "repeat_ok = $&repeat_ok"
-if found0 and found1
-  echo "offset0_lsb = $&offset0_lsb"
-  echo "offset1_lsb = $&offset1_lsb"
-  echo "difference_lsb = $&difference_lsb"
-else
-  echo "offset search found no crossing within 8 LSB: channel 0 $&found0, channel 1 $&found1"
+if $broken = 0
+  * a channel whose decisions never changed has no crossing inside +-8 LSB
+  let found0 = ($ones0 gt 0) and ($ones0 lt steps)
+  let found1 = ($ones1 gt 0) and ($ones1 lt steps)
+  let offset0_lsb = ($lo0 + $hi0) / 2
+  let offset1_lsb = ($lo1 + $hi1) / 2
+  let difference_lsb = offset1_lsb - offset0_lsb
+  echo "repeat_ok = $same"
+  if found0 and found1
+    echo "offset0_lsb = $&offset0_lsb"
+    echo "offset1_lsb = $&offset1_lsb"
+    echo "difference_lsb = $&difference_lsb"
+  else
+    echo "offset search found no crossing within 8 LSB: channel 0 $&found0, channel 1 $&found1"
+  end
 end
 .endc
 .end

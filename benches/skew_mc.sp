@@ -5,20 +5,22 @@
 .include $ROOT/spice/delay_pair.sp
 
 .param per=3.333n start=0.2n edge=100p
-.param frame={12*per}
-.param change={start+9*per+0.3n}
-.param tstop={start+32.5*per+1.6n}
+.param change={start+3*per+0.3n}
+.param tstop={start+6.5*per+1.6n}
 
 Vdd vdd 0 {vdd}
 Vhalf hv 0 {vdd/2}
 
 * bench clock, 0.8 Vpp differential into the termination, AC-coupled
+* The coupling capacitors start at their mean charge. Otherwise they settle with a 10 ns time constant
+* and the first cycles see a CK duty cycle of up to 57 %.
 Vclkp sp 0 pulse(-0.4 0.4 {start} {edge} {edge} {per/2-edge} {per})
 Vclkn sn 0 pulse(0.4 -0.4 {start} {edge} {edge} {per/2-edge} {per})
 Rsp sp spc 50
 Rsn sn snc 50
 Ccp spc clkp 100p
 Ccn snc clkn 100p
+.ic v(spc)=0 v(snc)=0
 
 Xrx clkp clkn ck vdd 0 clock_receiver
 
@@ -34,21 +36,23 @@ Rc0lo c0lo 0 1k
 Vrg rg 0 {vdd}
 Rrg rg range 1k
 
-* line 1 at wide code 32 in frame 0, code 0 in frame 1 and code 63 in frame 2
-* Codes change after the rising edge that follows PHI_S1 falling, so the circuit is never reloaded.
-Vc15 c15s 0 pwl(0 {vdd} {change} {vdd} {change+edge} 0 {change+frame} 0 {change+frame+edge} {vdd})
-Vc1x c1xs 0 pwl(0 0 {change+frame} 0 {change+frame+edge} {vdd})
+* line 1 at wide code 32, then code 0, then code 63
+* Codes change 0.3 ns after the rising edge that follows a sampling edge, so the circuit is never reloaded.
+Vc15 c15s 0 pwl(0 {vdd} {change} {vdd} {change+edge} 0 {change+2*per} 0 {change+2*per+edge} {vdd})
+Vc1x c1xs 0 pwl(0 0 {change+2*per} 0 {change+2*per+edge} {vdd})
 Rc15 c15s c15 1k
 Rc1x c1xs c1x 1k
 
 Xpair ck out0 out1 c05 c0lo c0lo c0lo c0lo c0lo c15 c1x c1x c1x c1x c1x range vdd 0 delay_pair
 
-* frame-rate SEL, channel 1 six cycles after channel 0
-Vsel0 ss0 0 pulse(0 {vdd} {start+2*per+logic_delay} 50p 50p {9*per-50p} {frame})
-Vsel1 ss1 0 pulse(0 {vdd} {start+8*per+logic_delay} 50p 50p {9*per-50p} {frame})
-Rsel0 ss0 sel0 1k
-Rsel1 ss1 sel1 1k
+* both channels sample on the CK edges in the middle of cycles 2, 4 and 6
+* Line 1's code moves line 0's delay by about 2 ps through the nets the lines share, so each
+* difference is taken between two edges of one cycle.
+Vsel ss 0 pulse(0 {vdd} {start+2*per+logic_delay} 50p 50p {per-50p} {2*per})
+Rsel ss sel 1k
 Ven en 0 0
+Rsel0 sel sel0 10
+Rsel1 sel sel1 10
 
 Xcd0 out0 ck sel0 en phis0 phib0 cmpck0 vdd 0 clock_driver
 Xcd1 out1 ck sel1 en phis1 phib1 cmpck1 vdd 0 clock_driver
@@ -71,57 +75,89 @@ Xld0 phis0 phib0 cmpck0 vdd loads
 Xld1 phis1 phib1 cmpck1 vdd loads
 
 .save v(ck) v(phis0) v(phis1) v(hv)
-.tran 20p {tstop}
+.tran 20p {tstop} 0 200p
 
+* tolerance windows
+* Tight tolerances hold from just before each sampling edge until both PHI_S are past 40 % of the
+* supply, because the default ones leave about half a picosecond of integration error on the skew.
 .control
-run
+let period = 3.333e-9
+let finish = 0.2e-9 + 6.5 * period + 1.6e-9 - 1e-12
+let first = 1
+foreach cycle 2 4 6
+  let opening = 0.2e-9 + ($cycle + 0.5) * period - 0.3e-9
+  let closing = opening + 1.8e-9
+  stop when time > $&opening
+  if first
+    run
+    let first = 0
+    let threshold = v(hv)[0] * 0.8
+  else
+    resume
+  end
+  delete all
+  if time[length(time) - 1] < opening
+    echo "skew_mc: the transient ended before cycle $cycle"
+    quit 1
+  end
+  option chgtol=1e-15 trtol=3
+  stop when v(phis0) < $&threshold when v(phis1) < $&threshold
+  stop when time > $&closing
+  resume
+  delete all
+  option chgtol=1e-14 trtol=7
+end
+if time[length(time) - 1] < finish
+  resume
+end
+if time[length(time) - 1] < finish
+  echo "skew_mc: the transient ended early"
+  quit 1
+end
 let vh = v(hv)[0]
 
 * A failed measure keeps the zero set here, which the pairing check below rejects.
-let ck0a = 0
-let ck1a = 0
-let ck0b = 0
-let ck1b = 0
-let ck0c = 0
-let ck1c = 0
-let ph0a = 0
-let ph1a = 0
-let ph0b = 0
-let ph1b = 0
-let ph0c = 0
-let ph1c = 0
+let ck32 = 0
+let ck0 = 0
+let ck63 = 0
+let line0at32 = 0
+let line1at32 = 0
+let line0at0 = 0
+let line1at0 = 0
+let line0at63 = 0
+let line1at63 = 0
 
-* CK falling edges in the middle of cycles 2 and 8 of frames 0, 1 and 2
-meas tran ck0a when v(ck)=$&vh fall=3 > /dev/null
-meas tran ck1a when v(ck)=$&vh fall=9 > /dev/null
-meas tran ck0b when v(ck)=$&vh fall=15 > /dev/null
-meas tran ck1b when v(ck)=$&vh fall=21 > /dev/null
-meas tran ck0c when v(ck)=$&vh fall=27 > /dev/null
-meas tran ck1c when v(ck)=$&vh fall=33 > /dev/null
-meas tran ph0a when v(phis0)=$&vh fall=1 > /dev/null
-meas tran ph1a when v(phis1)=$&vh fall=1 > /dev/null
-meas tran ph0b when v(phis0)=$&vh fall=2 > /dev/null
-meas tran ph1b when v(phis1)=$&vh fall=2 > /dev/null
-meas tran ph0c when v(phis0)=$&vh fall=3 > /dev/null
-meas tran ph1c when v(phis1)=$&vh fall=3 > /dev/null
+* CK falling edges in the middle of cycles 2, 4 and 6, with line 1 at codes 32, 0 and 63
+* Each search starts where the bench clock begins to fall, because CK can also fall once right after
+* the operating point.
+let from32 = 0.2e-9 + 2.5 * period
+let from0 = 0.2e-9 + 4.5 * period
+let from63 = 0.2e-9 + 6.5 * period
+meas tran ck32 when v(ck)=$&vh fall=1 td=$&from32 > /dev/null
+meas tran ck0 when v(ck)=$&vh fall=1 td=$&from0 > /dev/null
+meas tran ck63 when v(ck)=$&vh fall=1 td=$&from63 > /dev/null
+meas tran line0at32 when v(phis0)=$&vh fall=1 td=$&from32 > /dev/null
+meas tran line1at32 when v(phis1)=$&vh fall=1 td=$&from32 > /dev/null
+meas tran line0at0 when v(phis0)=$&vh fall=1 td=$&from0 > /dev/null
+meas tran line1at0 when v(phis1)=$&vh fall=1 td=$&from0 > /dev/null
+meas tran line0at63 when v(phis0)=$&vh fall=1 td=$&from63 > /dev/null
+meas tran line1at63 when v(phis1)=$&vh fall=1 td=$&from63 > /dev/null
 
-let d0a = ph0a - ck0a
-let d1a = ph1a - ck1a
-let d0b = ph0b - ck0b
-let d1b = ph1b - ck1b
-let d0c = ph0c - ck0c
-let d1c = ph1c - ck1c
-let period = 3.333e-9
-let bad = (d0a <= 0) | (d1a <= 0) | (d0b <= 0) | (d1b <= 0) | (d0c <= 0) | (d1c <= 0)
-let bad = bad | (d0a >= period) | (d1a >= period) | (d0b >= period) | (d1b >= period) | (d0c >= period) | (d1c >= period)
-if bad
+let delays = vector(6)
+let delays[0] = line0at32 - ck32
+let delays[1] = line1at32 - ck32
+let delays[2] = line0at0 - ck0
+let delays[3] = line1at0 - ck0
+let delays[4] = line0at63 - ck63
+let delays[5] = line1at63 - ck63
+if (vecmin(delays) <= 0) | (vecmax(delays) >= period)
   echo "skew_mc: a PHI_S edge is not paired with its CK edge"
   quit 1
 end
 
-let skew = (d1a - d0a) * 1e12
-let low = (d1b - d0b) * 1e12
-let high = (d1c - d0c) * 1e12
+let skew = (delays[1] - delays[0]) * 1e12
+let low = (delays[3] - delays[2]) * 1e12
+let high = (delays[5] - delays[4]) * 1e12
 let reach = high - low
 let nulled = (low <= 0) & (high >= 0)
 echo "skew_ps = $&skew"

@@ -24,7 +24,8 @@ Serious
      - A falling-edge flip-flop on CKD takes SEL. PHI_S is its inverted output and PHI_B follows its
        output at least 100 ps later, so every sampling edge is a receiver edge.
      - ``adc`` prints ``insertion0_ps``, ``insertion1_ps`` and ``spacing_error_ps`` from each word's own
-       PHI_S crossing; ``skew_mc`` drives SEL at the frame rate.
+       PHI_S crossing; ``skew_mc`` samples through the same flip-flops, with SEL toggled every other
+       cycle to keep the run short.
      - done, 4 corners
    * - R2
      - The DAC settles only in the CK high phase less the logic's clock-to-output, about 0.9 ns at the
@@ -182,5 +183,7 @@ Second reading
        result clusters round zero.
      - ``offset_mc`` changes its input source with ``alter`` and never reloads. ``skew_mc`` changes line
        1's code within one transient.
-     - ``offset_mc`` repeats its first input at the end and prints ``repeat_ok``.
+     - ``offset_mc`` prints ``repeat_ok``, which holds only while every run's operating-point supply
+       current (the leakage of every device) matches the first run's within 0.1 %. The input moves it
+       by 0.02 %, another draw by about 1 %. ``tests/test_offset.py`` covers a drifting draw.
      - done

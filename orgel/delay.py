@@ -1,4 +1,4 @@
-"""Delay-line code sweep: steps, spans and insertion delay from the delay_line bench's waveforms."""
+"""Delay-line code sweep: steps, spans and insertion delay from the delay_line bench's waveform."""
 
 import argparse
 import os
@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 CODES = 64
-WAVES = {"fine": "delay_fine.txt", "wide": "delay_wide.txt"}
+RANGES = ("fine", "wide")
+WAVE = "delay_line.txt"
 
 
 class MeasureError(Exception):
@@ -64,7 +65,7 @@ def figures(sweeps):
     table = {}
     for name in sorted(set(sweeps["fine"]) | set(sweeps["wide"])):
         rows = {}
-        for kind in WAVES:
+        for kind in RANGES:
             values = np.asarray(sweeps[kind].get(name, ()), dtype=float)
             if values.shape != (CODES,):
                 raise MeasureError(f"line {name}, {kind} range: {values.size} PHI_S edges, expected {CODES}")
@@ -90,7 +91,7 @@ def figures(sweeps):
 
 
 def sweep(path, period=3.333e-9):
-    """Per-line delays of one range's waveform file."""
+    """Per-line delays of every PHI_S fall in a waveform file, in time order."""
     time, clock, phase0, phase1, half = load(path)
     level = float(np.median(half))
     if not 0.4 < level < 0.8:
@@ -101,15 +102,25 @@ def sweep(path, period=3.333e-9):
     }
 
 
+def split(lines):
+    """Per-range delays from per-line delays: the fine range's codes 0 to 63, then the wide range's."""
+    ranges = {kind: {} for kind in RANGES}
+    for name, values in lines.items():
+        if len(values) != len(RANGES) * CODES:
+            raise MeasureError(f"line {name}: {len(values)} PHI_S edges, expected {len(RANGES) * CODES}")
+        for index, kind in enumerate(RANGES):
+            ranges[kind][name] = values[index * CODES:(index + 1) * CODES]
+    return ranges
+
+
 def measure(folder):
-    folder = Path(folder)
-    return figures({kind: sweep(folder / name) for kind, name in WAVES.items()})
+    return figures(split(sweep(Path(folder) / WAVE)))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."),
-                        help="run folder holding the bench's waveform files")
+                        help="run folder holding the bench's waveform file")
     args = parser.parse_args(argv)
     try:
         result = measure(args.folder)

@@ -21,12 +21,13 @@ def ramp_points(edges, start_high, ramp=20e-12):
     return points
 
 
-def write_range(path, line0, line1):
+def write_sweep(path, line0, line1, start_high=False):
     """A wrdata file with CK and two PHI_S waves falling the given delays after CK falls, one code per two cycles."""
     cycles = 2 * max(len(line0), len(line1)) + 3
     rising = [0.2e-9 + n * PERIOD for n in range(cycles)]
     ck_fall = [r + PERIOD / 2 for r in rising]
-    clock = ramp_points(sorted(rising + ck_fall), False)
+    early = [0.1e-9] if start_high else []
+    clock = ramp_points(early + sorted(rising + ck_fall), start_high)
     phases = []
     for values in (line0, line1):
         edges = []
@@ -40,9 +41,10 @@ def write_range(path, line0, line1):
     np.savetxt(path, np.column_stack([c for wave in columns for c in (time, wave)]), fmt="%.12e")
 
 
-def write_run(folder, fine, wide, fine1=None, wide1=None):
-    write_range(folder / delay.WAVES["fine"], fine, fine if fine1 is None else fine1)
-    write_range(folder / delay.WAVES["wide"], wide, wide if wide1 is None else wide1)
+def write_run(folder, fine, wide, fine1=None, wide1=None, start_high=False):
+    line0 = np.concatenate([fine, wide])
+    line1 = np.concatenate([fine if fine1 is None else fine1, wide if wide1 is None else wide1])
+    write_sweep(folder / delay.WAVE, line0, line1, start_high)
     return folder
 
 
@@ -93,11 +95,34 @@ def test_rising_edges_are_not_taken(tmp_path):
     assert result["fine_span_ps"] == pytest.approx(31.5, abs=0.05)
 
 
+def test_clock_fall_after_operating_point(tmp_path):
+    """CK may start high and fall once before the bench clock runs; every PHI_S keeps its own CK edge."""
+    result = delay.measure(write_run(tmp_path, linear(400e-12, 0.5e-12), linear(400e-12, 2.5e-12), start_high=True))
+    assert result["insertion_min_ps"] == pytest.approx(400, abs=0.05)
+    assert result["fine_span_ps"] == pytest.approx(31.5, abs=0.05)
+    assert result["insertion_ps"] == pytest.approx(400 + 157.5, abs=0.05)
+
+
 def test_missing_file(tmp_path):
-    write_range(tmp_path / delay.WAVES["fine"], linear(400e-12, 0.5e-12), linear(400e-12, 0.5e-12))
     with pytest.raises(delay.MeasureError):
         delay.measure(tmp_path)
     assert delay.main([str(tmp_path)]) == 1
+
+
+def test_fine_range_alone(tmp_path):
+    """A sweep that stops after the fine range must fail, not be read as both ranges."""
+    fine = linear(400e-12, 0.5e-12)
+    write_sweep(tmp_path / delay.WAVE, fine, fine)
+    with pytest.raises(delay.MeasureError):
+        delay.measure(tmp_path)
+
+
+def test_ranges_in_order(tmp_path):
+    """The first 64 edges of each line are the fine range; taking them as wide would swap the spans."""
+    result = delay.measure(write_run(tmp_path, linear(500e-12, 0.7e-12), linear(500e-12, 4.0e-12)))
+    assert result["fine_span_ps"] == pytest.approx(63 * 0.7, abs=0.05)
+    assert result["wide_span_ps"] == pytest.approx(63 * 4.0, abs=0.05)
+    assert result["insertion_ps"] == pytest.approx(500 + 63 * 4.0, abs=0.05)
 
 
 def test_garbled_file():

@@ -1,4 +1,4 @@
-"""The bisection in the offset_mc deck, run on comparators with known thresholds."""
+"""The bisection in the offset_mc deck, run on behavioural channels with known thresholds."""
 
 import re
 import subprocess
@@ -19,11 +19,13 @@ def control_block(deck):
     return text[start + 1:end + len("\n.endc")]
 
 
-def run(threshold0, threshold1, folder):
-    stub = STUB.read_text()
-    stub = stub.replace("THRESHOLD0", repr(threshold0)).replace("THRESHOLD1", repr(threshold1))
+def run(threshold0, threshold1, folder, track=1.2, fire=1.2, high=1.2, drift=1e15, stub=STUB):
+    text = Path(stub).read_text()
+    for key, value in (("THRESHOLD0", threshold0), ("THRESHOLD1", threshold1), ("TRACK", track),
+                       ("FIRE", fire), ("HIGH", high), ("DRIFT", drift)):
+        text = text.replace(key, repr(value))
     deck = folder / "run.sp"
-    deck.write_text(stub + "\n" + control_block(BENCH) + "\n.end\n")
+    deck.write_text(text + "\n" + control_block(BENCH) + "\n.end\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                             check=True)
@@ -61,6 +63,37 @@ def test_offset_outside_the_range_prints_no_figures(tmp_path):
     assert "offset0_lsb" not in figures
     assert "difference_lsb" not in figures
     assert "found no crossing" in log
+
+
+def test_operating_point_that_moves_between_runs_fails_the_repeat(tmp_path):
+    figures, _ = run(2.3, -1.1, tmp_path, drift=1e5)
+    assert figures["repeat_ok"] == 0
+
+
+def test_sampler_holding_at_the_operating_point_prints_no_figures(tmp_path):
+    figures, log = run(2.3, -1.1, tmp_path, track=0.0)
+    assert not figures
+    assert "not tracking" in log
+
+
+def test_comparator_that_never_fires_prints_no_figures(tmp_path):
+    figures, log = run(2.3, -1.1, tmp_path, fire=0.0)
+    assert not figures
+    assert "clock had not risen" in log
+
+
+def test_output_between_the_rails_prints_no_figures(tmp_path):
+    figures, log = run(2.3, -1.1, tmp_path, high=0.6)
+    assert not figures
+    assert "between the rails" in log
+
+
+def test_deck_without_the_channels_prints_no_figures(tmp_path):
+    stub = tmp_path / "garbled.sp"
+    text = STUB.read_text()
+    stub.write_text(text[:text.index("Xch0")])
+    figures, _ = run(2.3, -1.1, tmp_path, stub=stub)
+    assert not figures
 
 
 def test_missing_bench_fails(tmp_path):

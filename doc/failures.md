@@ -65,8 +65,30 @@ control lines in place of MOS decoupling, and the shared fine bank, cut the line
 devices.
 
 **Fine steps read noisy.** At default tolerances the fine steps read 0.14 to 0.73 ps where the true
-step was 0.42 ps. The fine pass of the delay_line bench runs with a charge tolerance of 1e-15 and a
-truncation factor of 3, which leaves a step spread of 0.036 ps.
+step was 0.42 ps. The fine sampling edges of the delay_line bench run with a charge tolerance of
+1e-15 and a truncation factor of 3. Against a reference run at far tighter tolerances (17 fine
+codes, typical) single steps then read at most 0.048 ps off, and the 63 fine steps at typical spread
+by 0.096 ps.
+
+**The delay_line bench took 17 minutes a corner.** It ran the fine and the wide sweeps as two
+transients at a 20 ps maximum step, tight throughout the fine one. The bench now runs both sweeps
+in one transient and changes the tolerances with stop and resume: tight from 1 ns before each fine
+sampling edge, default from 1.8 ns before each wide one, and loose (chgtol 1e-13, 200 ps maximum
+step) in between. Opening the fine windows only 0.3 ns before the edge left the tail of the
+preceding rising edge loose and gave 0.22 ps of step spread at slow_cold. A `resume` after the end
+of the transient starts the whole run again, so every resume checks the time first. A run now takes
+8 to 11 CPU minutes, and every figure moved by less than the old integration noise (the wide minimum
+step most, 2.47 to 2.20 ps at fast_cold).
+
+**skew_mc measured a moving reference.** A shortened skew_mc that timed line 0 once and reused it
+moved the skew by 1.7 ps, because line 1's code moves line 0's delay by about 2 ps through the
+shared trunk and supply (seed 1, slow_cold). Both lines now sample on the same CK edge in each of
+the three states (line 1 at codes 32, 0 and 63), and a draw takes 20 to 33 CPU seconds in place of
+63 to 107.
+
+**CK fell once right after the operating point.** With the coupling capacitors started at their
+mean charge, the receiver can toggle once before the bench clock starts, and counting falls from
+the start paired the wrong edges. The measures now search from each cycle's bench-clock edge.
 
 ## Sampler, DAC and comparator
 
@@ -90,6 +112,19 @@ because the trim capacitors share the top plates' parasitic attenuation. This st
 **offset_mc bisection clustered.** ngspice reads `let a = x > y` as a redirect to a file, and loop
 vectors vanish after `destroy all`. The bisection uses `gt` and keeps its state in shell variables.
 
+**offset_mc gave no figures at slow_cold.** The bench read the comparator 1.3 ns after CK fell,
+but at slow_cold the decision takes 1.6 to 1.9 ns near threshold, and in three of six draws the
+operating point failed outright once gmin stepping followed the failed plain solve. Each decision
+now starts from its own operating point with both samplers tracking (nodesets and `noopiter`), CK
+falls 2 ns after the sample, and a run ends once both comparators have fired and the supply current
+has died away. A decision whose sampler did not track, whose comparator clock never rose or whose
+output sits between the rails stops the bench without figures. At typical the six draws compared
+give exactly the former answers, and a draw takes about 85 CPU seconds in place of 130 to 170.
+
+**Several decisions in one transient moved the threshold.** The comparator's tail node floats in
+reset and remembers the last evaluation for microseconds, so a second decision in the same
+transient landed more than 0.06 LSB away from a fresh one. Every decision keeps its own run.
+
 ## Whole ADC
 
 **The adc bench ran for hours.** A 5 ps transient step and a relative tolerance of 1e-4 took 6.7 CPU
@@ -107,3 +142,18 @@ gmin stepping, source stepping and the pseudo-transient all failed at slow_cold,
 with no clock. Starting from zero with a supply ramp left the receiver stuck high. A 1 Tohm shunt on
 every node (`rshunt=1e12`) lets the operating point converge. Its leakage moves a 280 fF sampled
 charge by far less than a microvolt over a conversion.
+
+**The adc bench ignored its truncation factor.** ngspice sets trtol to 1 as soon as a deck holds
+XSPICE devices, so the step control was seven times tighter than usual and neither trtol nor itl4
+changed a single time point. With a charge tolerance of 1e-13 and trapezoidal integration a run takes
+17 to 24 CPU minutes in place of 37 to 44. The codes moved by at most 1 LSB near decision thresholds
+(three of 32 at typical), and the worst code error stays between 0.86 and 1.43 LSB over the four
+corners. Gear at the same tolerance moved the slow_cold sampling edge by 27 ps and was slower.
+
+## Sign-off run time
+
+**CI ran out of time.** The whole sign-off took 64 minutes on a quiet 8-core machine, but over
+112 minutes in CI, where three delay_line runs passed their 40-minute limit. The benches had been
+sized for the quiet machine. The adc bench now runs in about half the time (above), and the
+delay_line, skew_mc and offset_mc benches were reworked for a fraction of their former CPU time
+(below), so a whole run fits the CI limit with room for a machine twice as slow.
