@@ -51,7 +51,8 @@ Serious
      - ``offset_mc`` bisects the DC input of both channels' front ends in single sample-and-compare
        runs. Faults aim at short benches. Every bench's time-out comes from its measured CPU time.
      - CPU table in the README; one whole CI run on a clean clone.
-     - done
+     - done; an earlier whole run overran the CI limit on a slower machine, and the reworked benches
+       take 30 minutes and 195 CPU minutes on a clean clone
    * - R6
      - A 30 % slowing rule made the line at wide code 63 longer than the cycle, so the sampling edge could
        pass the next rising edge.
@@ -150,7 +151,7 @@ Minor
        negative.
      - Control lines driven in proportion to their bank and decoupled locally.
      - ``wide_monotonic`` at every corner.
-     - met, smallest wide step 2.47 ps
+     - met, smallest wide step 2.20 ps (fast_cold)
 
 Second reading
 --------------

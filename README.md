@@ -28,18 +28,18 @@ whole CI run on a clean clone with the seeds that signoff assigns. Corners: typi
 
 | Row | Limit | Figure | Bench and corners | State |
 |---|---|---|---|---|
-| Wide range span | >= 120 ps | 174.3 ps (fast_cold) to 321.5 ps (slow_hot) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Wide range monotonic | step >= 0 ps | smallest step 2.47 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Fine range smallest step | >= 0.25 ps | 0.474 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Fine range largest step | <= 1.2 ps | 1.032 ps (slow_hot) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Wide range span | >= 120 ps | 174.5 ps (fast_cold) to 319.0 ps (slow_hot) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Wide range monotonic | step >= 0 ps | smallest step 2.20 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Fine range smallest step | >= 0.25 ps | 0.455 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
+| Fine range largest step | <= 1.2 ps | 1.031 ps (slow_hot) | delay_line, 4 corners | met on the schematic; extracted pending |
 | Fine range span | >= 25 ps | 31.3 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Insertion, wide code 63 (own row) | <= 1350 ps | 1102 ps (slow_hot) | delay_line, 4 corners | met |
+| Insertion, wide code 63 (own row) | <= 1350 ps | 1101 ps (slow_hot) | delay_line, 4 corners | met |
 | Insertion, fine code 0 (own row) | >= 300 ps | 331 ps (fast_cold) | delay_line, 4 corners | met |
-| Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma 11.9 ps | skew_mc, slow_cold, seeds 1 to 60 | met |
-| Linearity at typical | <= 2 LSB | 0.73 LSB | adc, typical | met |
-| Linearity at every corner | <= 2 LSB | 0.73 (typical), 1.44 (slow_cold), 0.74 (slow_hot), 0.87 LSB (fast_cold) | adc, 4 corners | met |
+| Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma 11.7 ps | skew_mc, slow_cold, seeds 1 to 60 | met |
+| Linearity at typical | <= 2 LSB | 0.86 LSB | adc, typical | met |
+| Linearity at every corner | <= 2 LSB | 0.86 (typical), 1.43 (slow_cold), 0.96 (slow_hot), 0.91 LSB (fast_cold) | adc, 4 corners | met |
 | Power at typical | <= 1.5 mW | 0.78 mW (transistors; the logic's own power awaits the flow) | adc, typical | met |
-| Inter-channel offset sigma | <= 2 LSB | 2.47 LSB (channel sigmas 1.97 and 1.47 LSB) | offset_mc, typical, seeds 1 to 30 | open |
+| Inter-channel offset sigma | <= 2 LSB | 2.47 LSB (channel sigmas 1.96 and 1.47 LSB) | offset_mc, typical, seeds 1 to 30 | open |
 | Model delay agreement | <= 1.5 ps | not built | model | open |
 | SNDR at 24.4 MHz (model) | >= 46 dB | not built | model_mc | open |
 | SFDR at 24.4 MHz (model, stretch) | >= 55 dB | not built | model_mc | stretch |
@@ -48,8 +48,8 @@ whole CI run on a clean clone with the seeds that signoff assigns. Corners: typi
 | Logic slack and routing | >= 0 ns, 0 | not built | logic_flow | open |
 
 The whole ADC converts a 1.1 MHz full-scale sine in one ngspice transient with every analog block as
-transistors and the logic in d_cosim. At typical the fitted gain is 0.982 and the offset -0.10 LSB,
-every sample lies 670 ps after its CK falling edge, and the two channels' samples lie within 3.5 ps
+transistors and the logic in d_cosim. At typical the fitted gain is 0.983 and the offset -0.10 LSB,
+every sample lies 685 ps after its CK falling edge, and the two channels' samples lie within 8.8 ps
 of six cycles apart. The first word after reset is channel 0 and the channels then alternate.
 `signoff/pending` lists what is open and why. Block budgets that are still missed (comparator speed
 and offset, offset trim step, comparator power) are described in doc/failures.md.
@@ -79,15 +79,16 @@ every configuration in `signoff/`.
 
 ## CPU time
 
-Measured while CI ran everything else on the same 8 cores, so a quiet machine is faster.
+Measured with other benches running on the same 8 cores, so a quiet machine is somewhat faster.
 
 | Bench | What it simulates | CPU each run | Runs in CI |
 |---|---|---|---|
-| delay_line | receiver, delay pair, both clock drivers, 256 codes | 17 to 20 min | 4 |
-| skew_mc | receiver, delay pair, both clock drivers, 3 frames | 63 to 107 s | 60 |
-| adc | the whole ADC, 695 ns | 37 to 44 min | 4 |
-| offset_mc | both channels' front ends, 10 sample-and-compare runs | 126 to 172 s | 30 |
+| delay_line | receiver, delay pair, both clock drivers, 256 codes in one transient | 8 to 11 min | 4 |
+| skew_mc | receiver, delay pair, both clock drivers, 6.5 cycles | 19 to 33 s | 60 |
+| adc | the whole ADC, 695 ns | 17 to 24 min | 4 |
+| offset_mc | both channels' front ends, 9 sample-and-compare runs | 84 to 110 s | 30 |
 | logic_bench, logic_reset | Icarus | under 1 s | 1 each |
 
-One whole `.ci/run` on a clean clone took 64 minutes on 8 cores (396 CPU minutes), most of it
-the four adc runs, which start only after delay_line and skew_mc.
+One whole `.ci/run` on a clean clone took 30 minutes on 8 cores (195 CPU minutes). The four adc runs
+start about 6 minutes in, once the delay_line runs and most skew_mc draws are done, and set the
+wall time.

@@ -156,4 +156,5 @@ corners. Gear at the same tolerance moved the slow_cold sampling edge by 27 ps a
 112 minutes in CI, where three delay_line runs passed their 40-minute limit. The benches had been
 sized for the quiet machine. The adc bench now runs in about half the time (above), and the
 delay_line, skew_mc and offset_mc benches were reworked for a fraction of their former CPU time
-(below), so a whole run fits the CI limit with room for a machine twice as slow.
+(below). One whole run on a clean clone now takes 30 minutes and 195 CPU minutes on 8 cores, which
+leaves room for a machine twice as slow.
