@@ -95,7 +95,9 @@ the start paired the wrong edges. The measures now search from each cycle's benc
 **Comparator too slow.** The first comparator took 1.1 ns at typical. At turn-on the input pair's
 channel charge pulls the X nodes below ground, and the latch works near threshold at 1.08 V. A
 stronger clock inverter and wider latches with 0.18 um and 0.26 um channels helped, but the slow
-corners still take about 1.4 ns against the 0.6 ns budget. This stays open.
+corners still take about 1.4 ns against the 0.6 ns budget. Within half an LSB of threshold the
+output rises 1.6 to 1.9 ns after CK falls at slow_cold (offset_mc, seeds 1 to 6), longer than the
+1.67 ns low phase, so the logic can take such a decision late. This stays open.
 
 **Comparator offset too large.** A 24 um input pair gave 3.5 mV sigma, because the preamplifier gain
 was too low to hide the latch mismatch. A 48 um single-finger pair gives 1.78 mV. Splitting the pair
