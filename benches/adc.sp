@@ -28,6 +28,9 @@ Cclkp clkp_coupled clkp 20p
 Cclkn clkn_coupled clkn 20p
 
 * input: 0.5 Vpp differential at 0.25 V, lowest at the first sample near 20 ns
+* The 32 words then sweep 245 degrees, from the bottom rail over the top and back near code 180,
+* so every corner's words lie on both sides of the 64, 128 and 192 carries (192 both ways).
+* Insertion delays move a word by under 1 LSB between corners.
 Vinp inp_source 0 SIN(0.25 0.125 1.1e6 0 0 -97.92)
 Vinn inn_source 0 SIN(0.25 0.125 1.1e6 0 0 82.08)
 Rinp inp_source vinp 50

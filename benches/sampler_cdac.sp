@@ -1,4 +1,4 @@
-* sampler_cdac: tracking time constant and 64 LSB DAC settling
+* sampler_cdac: tracking time constant, 64 LSB DAC settling and the offset trim step
 .include $ROOT/spice/sampler_cdac.sp
 .include $ROOT/spice/comparator.sp
 
@@ -31,7 +31,19 @@ Vup6 up6_source 0 PWL(0 {vdd} 4.5n {vdd} 4.53n 0)
 XMupn up6 up6_source 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMupp up6 up6_source vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XDUT vinp vinn phi_s phi_b up6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* offset trim pins, static CMOS levels through 1 kohm, set per run below
+Vofs4 ofs4_source 0 0
+Vofs3 ofs3_source 0 0
+Vofs2 ofs2_source 0 0
+Vofs1 ofs1_source 0 0
+Vofs0 ofs0_source 0 0
+Rofs4 ofs4_source ofs4 1k
+Rofs3 ofs3_source ofs3 1k
+Rofs2 ofs2_source ofs2 1k
+Rofs1 ofs1_source ofs1 1k
+Rofs0 ofs0_source ofs0 1k
+
+XDUT vinp vinn phi_s phi_b up6 0 0 0 0 0 0 0 0 0 0 0 0 0 ofs4 ofs3 ofs2 ofs1 ofs0
 + refp refn cm topp topn vdd 0 sampler_cdac
 
 * comparator load, held in reset
@@ -40,10 +52,9 @@ XCMP topn topp clk outp outn vdd 0 comparator
 .ic v(outp)=0
 
 .save v(half) v(topp) v(topn) v(xdut.bp6) v(xdut.bn6) v(up6) v(inp_source) v(inn_source)
-.tran 10p 8n
 
 .control
-run
+tran 10p 8n
 let vh = v(half)[0]
 
 * tracking: the 64 LSB step on the group 6 capacitors
@@ -73,5 +84,39 @@ echo "track_tau_ps = $&track_tau_ps"
 echo "settle_ps = $&settle_ps"
 echo "step_mv = $&step_mv"
 echo "residual_lsb = $&residual_lsb"
+
+* trim step against the sampled input of the same run
+* The 64 LSB input sits on the top plates before UP6 moves, so the trim is referred to the channel
+* input through the same attenuation, parasitics included. Trim codes +15 and -15 (sign and four
+* bits) each take a run of their own.
+* destroy clears every vector, so the figures carried between runs are shell variables
+let input_lsb = abs(vstart) / 64
+let vsupply = 2 * vh
+set input_lsb = "$&input_lsb"
+set vsupply = "$&vsupply"
+destroy all
+alter vofs3 dc = $vsupply
+alter vofs2 dc = $vsupply
+alter vofs1 dc = $vsupply
+alter vofs0 dc = $vsupply
+tran 10p 8n
+let vtop = v(topp) - v(topn)
+meas tran vplus find vtop at=7.9n
+set vplus = "$&vplus"
+destroy all
+alter vofs4 dc = $vsupply
+tran 10p 8n
+let vtop = v(topp) - v(topn)
+meas tran vminus find vtop at=7.9n
+let vplus = $vplus
+let input_lsb = $input_lsb
+
+* OFS4 = 0 pulls TOPP down, so code +15 must leave the top plates below code -15
+if vplus lt vminus
+  let trim_step_lsb = (vminus - vplus) / 30 / input_lsb
+  echo "trim_step_lsb = $&trim_step_lsb"
+else
+  echo "sampler_cdac: the trim moved the top plates the wrong way"
+end
 .endc
 .end

@@ -163,6 +163,29 @@ let nulled = (low <= 0) & (high >= 0)
 echo "skew_ps = $&skew"
 echo "reach_ps = $&reach"
 echo "nulled = $&nulled"
+
+* CK duty cycle, high time over period at half supply, averaged over cycles 1 to 5
+* Cycle 0 is left out because CK can toggle once right after the operating point.
+let duties = vector(5)
+let index = 0
+foreach cycle 1 2 3 4 5
+  let search = 0.2e-9 + $cycle * period
+  let ckrise = 0
+  let ckfall = 0
+  let ckagain = 0
+  meas tran ckrise when v(ck)=$&vh rise=1 td=$&search > /dev/null
+  meas tran ckfall when v(ck)=$&vh fall=1 td=$&ckrise > /dev/null
+  meas tran ckagain when v(ck)=$&vh rise=1 td=$&ckfall > /dev/null
+  let cycletime = ckagain - ckrise
+  if (ckrise <= search) | (ckfall <= ckrise) | (ckagain <= ckfall) | (cycletime < 0.9 * period) | (cycletime > 1.1 * period)
+    echo "skew_mc: CK has no clean cycle $cycle"
+    quit 1
+  end
+  let duties[index] = (ckfall - ckrise) / cycletime
+  let index = index + 1
+end
+let duty = mean(duties) * 100
+echo "duty_pct = $&duty"
 .endc
 
 .end

@@ -12,22 +12,39 @@ CONFIG = ROOT / "signoff" / "orgel_skew.toml"
 MODELS = "{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
 
+# Crossings of the specification's ranges that no locked corner names, run once outside CI.
+# logic_delay follows the supply: the slow budget at 1.08 V, the fast one at 1.32 V.
+CROSSINGS = {
+    "slow_cold_high": {"process": "ss", "vdd": 1.32, "temp": -40, "params": {"logic_delay": 0.45e-9}},
+    "fast_hot_low": {"process": "ff", "vdd": 1.08, "temp": 85, "params": {"logic_delay": 0.70e-9}},
+    "slow_passives_fast": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs",
+                           "params": {"logic_delay": 0.70e-9}},
+    "fast_passives_slow": {"process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs",
+                           "params": {"logic_delay": 0.25e-9}},
+}
+
 RES = {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
 CAP = {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 HBT = {"typ": "hbt_typ", "wcs": "hbt_wcs", "bcs": "hbt_bcs"}
 
 
 def corners(limits=LIMITS):
+    """The locked corners, then the crossings."""
     with open(limits, "rb") as handle:
         table = tomllib.load(handle)
-    return {entry["name"]: entry for entry in table["corner"]}
+    named = {entry["name"]: entry for entry in table["corner"]}
+    for name, crossing in CROSSINGS.items():
+        if name in named:
+            raise SystemExit(f"crossing {name!r} has the name of a locked corner")
+        named[name] = crossing
+    return named
 
 
 def header(name, seed=None, limits=LIMITS):
     """Model, temperature and parameter lines of corner `name`; a seed selects the mismatch libraries."""
     table = corners(limits)
     if name not in table:
-        raise SystemExit(f"unknown corner {name!r}; the locked corners are {', '.join(table)}")
+        raise SystemExit(f"unknown corner {name!r}; the corners and crossings are {', '.join(table)}")
     corner = table[name]
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:

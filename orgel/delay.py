@@ -1,4 +1,4 @@
-"""Delay-line code sweep: steps, spans and insertion delay from the delay_line bench's waveform."""
+"""Delay-line code sweep: steps, spans, insertion delay and CK duty cycle from the delay_line bench's waveform."""
 
 import argparse
 import os
@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 CODES = 64
+PERIOD = 3.333e-9
+SETTLE = 4
+MIN_CYCLES = 16
 RANGES = ("fine", "wide")
 WAVE = "delay_line.txt"
 
@@ -40,6 +43,36 @@ def falling(time, wave, level):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = wave[index], wave[index + 1]
     return t0 + (v0 - level) / (v0 - v1) * (t1 - t0)
+
+
+def rising(time, wave, level):
+    """Interpolated times where wave rises through level."""
+    below = wave < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def duty(time, clock, level, period, settle=SETTLE):
+    """CK high time over period in percent, the mean over every whole cycle that starts after settle periods."""
+    low, high = clock.min(), clock.max()
+    if not (low < 0.2 * level and high > 1.8 * level):
+        raise MeasureError(f"CK swings {low:.3g} to {high:.3g} V, not rail to rail about {level:.3g} V")
+    rises = rising(time, clock, level)
+    falls = falling(time, clock, level)
+    rises = rises[rises > time[0] + settle * period]
+    values = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        if not 0.9 * period < end - start < 1.1 * period:
+            raise MeasureError(f"CK cycle at {start:.4g} s lasts {end - start:.4g} s")
+        inside = falls[(falls > start) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"CK cycle at {start:.4g} s falls {len(inside)} times")
+        values.append((inside[0] - start) / (end - start))
+    if len(values) < MIN_CYCLES:
+        raise MeasureError(f"{len(values)} steady CK cycles, expected at least {MIN_CYCLES}")
+    return 100 * float(np.mean(values))
 
 
 def delays(time, clock, phase, level, period):
@@ -90,12 +123,17 @@ def figures(sweeps):
     return {key: pick(row[key] for row in table.values()) for key, pick in worst.items()}
 
 
-def sweep(path, period=3.333e-9):
-    """Per-line delays of every PHI_S fall in a waveform file, in time order."""
+def waves(path):
+    """Time, CK, PHI_S0 and PHI_S1 of a waveform file, with the half-supply level."""
     time, clock, phase0, phase1, half = load(path)
     level = float(np.median(half))
     if not 0.4 < level < 0.8:
         raise MeasureError(f"{path}: half-supply column reads {level:.4g} V")
+    return time, clock, phase0, phase1, level
+
+
+def sweep(time, clock, phase0, phase1, level, period=PERIOD):
+    """Per-line delays of every PHI_S fall, in time order."""
     return {
         "0": delays(time, clock, phase0, level, period),
         "1": delays(time, clock, phase1, level, period),
@@ -114,7 +152,10 @@ def split(lines):
 
 
 def measure(folder):
-    return figures(split(sweep(Path(folder) / WAVE)))
+    time, clock, phase0, phase1, level = waves(Path(folder) / WAVE)
+    result = figures(split(sweep(time, clock, phase0, phase1, level)))
+    result["duty_pct"] = duty(time, clock, level, PERIOD)
+    return result
 
 
 def main(argv=None):

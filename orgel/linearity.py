@@ -16,6 +16,7 @@ FRAME_CYCLES = 12
 # insertion delay after the sampling instant, so this window holds exactly one PHI_S fall per channel
 PAIRING_WINDOW_CYCLES = (11.0, 13.5)
 GAIN_RANGE = (0.75, 1.25)
+MAJOR_CARRIES = (64, 128, 192)
 
 
 class RecordError(ValueError):
@@ -132,6 +133,7 @@ class Result:
     voltages: np.ndarray
     insertion_ps: dict
     spacing_error_ps: float
+    carries: dict
 
 
 def best_fit(ideal, codes):
@@ -145,6 +147,19 @@ def best_fit(ideal, codes):
     if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
         raise RecordError(f"fitted gain {gain:.3f} is outside {GAIN_RANGE}: a garbled record")
     return float(gain), float(offset)
+
+
+def carry_crossings(codes, carries=MAJOR_CARRIES):
+    """For each carry, the consecutive words (index, code before, code after) that lie on either side of it."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or len(codes) < 2:
+        raise RecordError("fewer than two words to look for carries")
+    crossings = {}
+    for carry in carries:
+        below = codes < carry
+        crossings[carry] = [(int(index), int(codes[index]), int(codes[index + 1]))
+                            for index in np.flatnonzero(below[:-1] != below[1:])]
+    return crossings
 
 
 def analyse(record, count=SAMPLES):
@@ -170,7 +185,8 @@ def analyse(record, count=SAMPLES):
         insertion[channel] = float(np.mean(delays)) * 1e12
     spacing = np.diff(instants) - (FRAME_CYCLES // 2) * period
     return Result(float(np.max(np.abs(errors))), gain, offset - (CODES // 2) * (1 - gain), errors, ideal, codes,
-                  channels, instants, voltages, insertion, float(np.max(np.abs(spacing))) * 1e12)
+                  channels, instants, voltages, insertion, float(np.max(np.abs(spacing))) * 1e12,
+                  carry_crossings(codes))
 
 
 def report(result, out=sys.stdout):
@@ -185,6 +201,10 @@ def report(result, out=sys.stdout):
     print(f"insertion0_ps = {result.insertion_ps[0]:.1f}", file=out)
     print(f"insertion1_ps = {result.insertion_ps[1]:.1f}", file=out)
     print(f"spacing_error_ps = {result.spacing_error_ps:.2f}", file=out)
+    for carry, pairs in result.carries.items():
+        steps = ", ".join(f"words {index} and {index + 1} ({before} to {after})" for index, before, after in pairs)
+        print(f"# carry {carry}: {steps or 'not crossed'}", file=out)
+    print(f"carries_crossed = {sum(1 for pairs in result.carries.values() if pairs)}", file=out)
 
 
 def main(argv=None):

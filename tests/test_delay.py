@@ -21,11 +21,11 @@ def ramp_points(edges, start_high, ramp=20e-12):
     return points
 
 
-def write_sweep(path, line0, line1, start_high=False):
+def write_sweep(path, line0, line1, start_high=False, duty=0.5, swing=VDD):
     """A wrdata file with CK and two PHI_S waves falling the given delays after CK falls, one code per two cycles."""
     cycles = 2 * max(len(line0), len(line1)) + 3
     rising = [0.2e-9 + n * PERIOD for n in range(cycles)]
-    ck_fall = [r + PERIOD / 2 for r in rising]
+    ck_fall = [r + duty * PERIOD for r in rising]
     early = [0.1e-9] if start_high else []
     clock = ramp_points(early + sorted(rising + ck_fall), start_high)
     phases = []
@@ -38,13 +38,14 @@ def write_sweep(path, line0, line1, start_high=False):
     time = np.unique(np.concatenate([np.linspace(0, ck_fall[-1] + 1e-9, 20001), corners]))
     waves = [clock] + phases
     columns = [np.interp(time, *zip(*wave)) for wave in waves] + [np.full_like(time, VDD / 2)]
+    columns[0] = VDD / 2 + (columns[0] - VDD / 2) * swing / VDD
     np.savetxt(path, np.column_stack([c for wave in columns for c in (time, wave)]), fmt="%.12e")
 
 
-def write_run(folder, fine, wide, fine1=None, wide1=None, start_high=False):
+def write_run(folder, fine, wide, fine1=None, wide1=None, start_high=False, duty=0.5, swing=VDD):
     line0 = np.concatenate([fine, wide])
     line1 = np.concatenate([fine if fine1 is None else fine1, wide if wide1 is None else wide1])
-    write_sweep(folder / delay.WAVE, line0, line1, start_high)
+    write_sweep(folder / delay.WAVE, line0, line1, start_high, duty, swing)
     return folder
 
 
@@ -142,3 +143,40 @@ def test_main_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "fine_span_ps = 31.5" in out
     assert "insertion_ps = 557.5" in out
+    assert "duty_pct = 50.0" in out
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_duty_cycle(tmp_path, duty):
+    """A 40 % clock read with its edges swapped would give 60 %."""
+    result = delay.measure(write_run(tmp_path, linear(400e-12, 0.5e-12), linear(400e-12, 2.5e-12), duty=duty))
+    assert result["duty_pct"] == pytest.approx(100 * duty, abs=0.05)
+    assert result["fine_span_ps"] == pytest.approx(31.5, abs=0.05)
+
+
+def test_duty_after_early_fall(tmp_path):
+    result = delay.measure(write_run(tmp_path, linear(400e-12, 0.5e-12), linear(400e-12, 2.5e-12),
+                                     start_high=True, duty=0.47))
+    assert result["duty_pct"] == pytest.approx(47, abs=0.05)
+
+
+def test_clock_short_of_the_rails(tmp_path):
+    write_run(tmp_path, linear(400e-12, 0.5e-12), linear(400e-12, 2.5e-12), swing=0.7 * VDD)
+    with pytest.raises(delay.MeasureError):
+        delay.measure(tmp_path)
+
+
+def test_clock_stopped():
+    time = np.linspace(0, 40 * PERIOD, 4001)
+    clock = np.where(time < 2 * PERIOD, 0.0, VDD)
+    with pytest.raises(delay.MeasureError):
+        delay.duty(time, clock, VDD / 2, PERIOD)
+
+
+def test_clock_glitch():
+    """A cycle that falls twice has no single high time and must not be averaged."""
+    time = np.linspace(0, 40 * PERIOD, 40001)
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    clock[(time > 20.1 * PERIOD) & (time < 20.2 * PERIOD)] = 0.0
+    with pytest.raises(delay.MeasureError):
+        delay.duty(time, clock, VDD / 2, PERIOD)

@@ -139,3 +139,30 @@ def test_ideal_quantizer_transitions():
     assert linearity.ideal_code(0.2499) == 255
     assert linearity.ideal_code(-0.26) == 0
     assert np.all(np.diff(linearity.ideal_code(np.linspace(-0.25, 0.25, 1001))) >= 0)
+
+
+def test_carries_crossed_either_way():
+    rising = linearity.carry_crossings([60, 70, 120, 130, 150])
+    falling = linearity.carry_crossings([150, 130, 120, 70, 60])
+    assert [len(rising[carry]) for carry in (64, 128, 192)] == [1, 1, 0]
+    assert [len(falling[carry]) for carry in (64, 128, 192)] == [1, 1, 0]
+    assert rising[128] == [(2, 120, 130)]
+    assert falling[64] == [(3, 70, 60)]
+
+
+def test_carry_is_crossed_at_its_own_code():
+    # 63 to 64 is a carry, 64 to 65 is not
+    assert len(linearity.carry_crossings([63, 64])[64]) == 1
+    assert len(linearity.carry_crossings([64, 65])[64]) == 0
+    assert len(linearity.carry_crossings([127, 128])[64]) == 0
+
+
+def test_full_scale_sweep_crosses_every_major_carry(tmp_path):
+    result = analyse(read_record(write_record(tmp_path / "r.txt", lambda index, ideal: ideal, frequency=1.1e6,
+                                              amplitude=0.25, phase=-1.6)))
+    assert all(result.carries[carry] for carry in (64, 128, 192))
+
+
+def test_too_few_words_for_carries():
+    with pytest.raises(RecordError, match="two words"):
+        linearity.carry_crossings([100])
