@@ -8,7 +8,7 @@ SEED ?= 7
 CORNERS := typical slow_cold slow_hot fast_cold
 OTHER_CORNERS := slow_cold slow_hot fast_cold
 
-.PHONY: all venv rtl tables run typical corners mc test signoff clean
+.PHONY: all venv rtl tables run typical corners mc test signoff extracted layout crossings clean
 
 all: rtl
 
@@ -27,7 +27,8 @@ tables: $(VENV)
 
 # one bench at one corner with plain ngspice: make run BENCH=adc CORNER=typical [SEED=n]
 define plain_run
-	$(PYTHON) -m orgel.corner benches/$(1).sp $(2) build/run/$(1)/$(2)$(if $(3),_seed$(3)) $(if $(3),--seed $(3)) > /dev/null
+	$(PYTHON) -m orgel.corner benches/$(1).sp $(2) build/run/$(1)/$(2)$(if $(3),_seed$(3)) $(if $(3),--seed $(3)) \
+	    --netlist delay_pair=$(EXTRACTED) > /dev/null
 	cd build/run/$(1)/$(2)$(if $(3),_seed$(3)) && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	grep -E '^[a-z_0-9]+ = ' build/run/$(1)/$(2)$(if $(3),_seed$(3))/run.log || true
 endef
@@ -35,14 +36,14 @@ endef
 BENCH ?= adc
 CORNER ?= typical
 
-run: $(VENV) rtl
+run: extracted rtl
 	$(call plain_run,$(BENCH),$(CORNER))
 
-typical: $(VENV) rtl
+typical: extracted rtl
 	$(call plain_run,adc,typical)
 	$(PYTHON) -m orgel.linearity build/run/adc/typical/adc_edges.txt
 
-corners: $(VENV) rtl
+corners: extracted rtl
 	for corner in $(CORNERS); do \
 	    $(MAKE) --no-print-directory run BENCH=delay_line CORNER=$$corner && \
 	    (cd build/run/delay_line/$$corner && $(PYTHON) -m orgel.delay) || exit 1; \
@@ -52,15 +53,42 @@ corners: $(VENV) rtl
 	    $(PYTHON) -m orgel.linearity build/run/adc/$$corner/adc_edges.txt || exit 1; \
 	done
 
-mc: $(VENV)
+mc: extracted
 	$(call plain_run,skew_mc,slow_cold,$(SEED))
 	$(call plain_run,offset_mc,typical,$(SEED))
 
 test: $(VENV) rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV) rtl
+signoff: extracted rtl
 	PATH=$(abspath build/venv/bin):$$PATH signoff run $(CONFIG)
+
+# the drawn pair: GDS, Magic extraction and its merged netlist, which the ADC's benches simulate
+EXTRACTED := build/extracted/delay_pair_merged.spice
+
+extracted: $(VENV)
+	$(PYTHON) layout/delay_pair.py
+	PATH=$(abspath build/venv/bin):$$PATH signoff extract signoff/delay_pair.toml delay_pair > build/extracted.log
+	$(PYTHON) layout/merge_parallel.py build/extracted/delay_pair.spice $(EXTRACTED)
+
+layout: extracted
+	PATH=$(abspath build/venv/bin):$$PATH signoff run signoff/delay_pair.toml
+	for corner in $(CORNERS); do \
+	    PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG) delay_line --corner $$corner || exit 1; \
+	done
+
+# crossings of the specification's ranges, each block's shortest bench once, outside CI
+CROSSINGS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := receiver_startup delay_pair skew_mc sampler_cdac comparator logic_cosim
+
+crossings: extracted rtl
+	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "$$bench $$crossing"; \
+	done; done | xargs -P 4 -n 2 sh -c '\
+	    folder=build/run/$$0/$$1; \
+	    $(PYTHON) -m orgel.corner benches/$$0.sp $$1 $$folder --netlist delay_pair=$(EXTRACTED) > /dev/null && \
+	    cd $$folder && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1; \
+	    echo "$$0 $$1 exit $$?"; grep -E "^[a-z_0-9]+ = " run.log'
 
 clean:
 	rm -rf build/run build/tables build/signoff

@@ -86,25 +86,31 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def inline(text):
-    """Resolve $ROOT, and inline the project files that the text includes so their own $ROOT resolves too."""
+def inline(text, netlists=None):
+    """Resolve $ROOT, and inline the project files that the text includes so their own $ROOT resolves too.
+
+    netlists maps a cell to a netlist that replaces its spice/CELL.sp, such as an extracted one."""
+    netlists = netlists or {}
     lines = []
     for line in text.replace("$ROOT", str(ROOT)).splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(str(ROOT)):
             path = Path(fields[1].strip("'\""))
+            replaced = path.parent == ROOT / "spice" and path.stem in netlists
+            if replaced:
+                path = Path(netlists[path.stem]).resolve()
             if not path.is_file():
                 raise SystemExit(f"included file {path} is missing")
-            lines.append(f"* from {path.relative_to(ROOT)}")
-            lines.append(inline(path.read_text()))
+            lines.append(f"* from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+            lines.append(path.read_text() if replaced else inline(path.read_text(), netlists))
         else:
             lines.append(line)
     return "\n".join(lines)
 
 
-def compose(deck, name, seed=None):
+def compose(deck, name, seed=None, netlists=None):
     """The deck with the corner header after its title line and the project's files inlined."""
-    title, _, body = inline(Path(deck).read_text()).partition("\n")
+    title, _, body = inline(Path(deck).read_text(), netlists).partition("\n")
     return f"{title}\n{header(name, seed)}{body}\n"
 
 
@@ -114,12 +120,20 @@ def main(argv=None):
     parser.add_argument("corner", help="locked corner name")
     parser.add_argument("folder", help="run folder, created if missing")
     parser.add_argument("--seed", type=int, help="mismatch seed")
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help="simulate CELL from PATH in place of spice/CELL.sp, e.g. its extracted netlist")
     args = parser.parse_args(argv)
+    netlists = {}
+    for entry in args.netlist:
+        cell, _, path = entry.partition("=")
+        if not cell or not path:
+            raise SystemExit(f"--netlist takes CELL=PATH, not {entry!r}")
+        netlists[cell] = path
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     target = folder / "run.sp"
-    target.write_text(compose(args.deck, args.corner, args.seed))
+    target.write_text(compose(args.deck, args.corner, args.seed, netlists))
     print(target)
     return 0
 

@@ -87,9 +87,4 @@ XMc0c C0 CODE0 VDD VDD sg13_lv_pmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p 
 XMc0d C0 RANGE VDD VDD sg13_lv_pmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
 XCc0 C0 VSS cap_cmim w=4.24u l=4.24u
 
-* wire estimates
-Cw1 N1 VSS 1f
-Cw2 N2 VSS 4f
-Cw3 N3 VSS 1f
-
 .ends delay_line

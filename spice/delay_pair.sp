@@ -6,9 +6,4 @@
 X0 IN OUT0 CODE0_5 CODE0_4 CODE0_3 CODE0_2 CODE0_1 CODE0_0 RANGE VDD VSS delay_line
 X1 IN OUT1 CODE1_5 CODE1_4 CODE1_3 CODE1_2 CODE1_1 CODE1_0 RANGE VDD VSS delay_line
 
-* wire estimates of the shared trunk and both outputs
-Cw1 IN VSS 6f
-Cw2 OUT0 VSS 3f
-Cw3 OUT1 VSS 3f
-
 .ends delay_pair

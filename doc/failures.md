@@ -42,6 +42,18 @@ project files that a deck includes, as signoff does.
 pseudo-differential stage never switched fully off, and the bias resistors were four times too small.
 Two complementary halves with a weak cross-coupled pair and resized resistors fixed both.
 
+**The whole ADC sat with CK high after a supply ramp.** With the coupling capacitors empty, the
+receiver's input pair stays off until the bias divider (about 21 kohm) has charged both 20 pF
+capacitors to VB of about 0.33 V. From a 100 ns ramp that took about 400 ns at slow_cold (one
+whole-ADC run with `uic` and no shunt), so the 695 ns adc bench had too few words left and looked
+stuck. It is a slow start, not a lock-up, and the circuit was not changed. The receiver_startup bench
+now holds the start from a 1 us ramp at every corner: 3.6 to 94 ns, against a bound of 500 ns
+that holds even from a supply step.
+
+**A comparison in `let` wrote a file.** ngspice reads a bare `>` or `<` in `let` as a redirection,
+so the first start-up bench never set its flag and left a file named `0.9`. Comparisons in `let` use
+`gt`, `lt`, `ge` and `le`.
+
 **Receiver edges at the slow corners.** Once the top-level CK wire was loaded the edges took 99 to
 108 ps. A larger output inverter brought them to 70 to 77 ps.
 
