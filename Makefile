@@ -88,7 +88,7 @@ crossings: extracted rtl
 	    folder=build/run/$$0/$$1; \
 	    $(PYTHON) -m orgel.corner benches/$$0.sp $$1 $$folder --netlist delay_pair=$(EXTRACTED) > /dev/null && \
 	    cd $$folder && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1; \
-	    echo "$$0 $$1 exit $$?"; grep -E "^[a-z_0-9]+ = " run.log'
+	    status=$$?; echo "$$0 $$1 exit $$status"; grep -E "^[a-z_0-9]+ = " run.log; exit $$status'
 
 clean:
 	rm -rf build/run build/tables build/signoff

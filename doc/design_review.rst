@@ -188,3 +188,62 @@ Second reading
        current (the leakage of every device) matches the first run's within 0.1 %. The input moves it
        by 0.02 %, another draw by about 1 %. ``tests/test_offset.py`` covers a drifting draw.
      - done
+
+Review of the first cut
+-----------------------
+
+A later reading of the landed first cut, against the specification, looked for faults that make a
+row fail at a corner or under mismatch, or make silicon differ from the simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25 10
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - At slow_cold the comparator decides in about 1.4 ns, and 1.6 to 1.9 ns within half an LSB of
+       threshold, against a CK low phase of 1.67 ns. An undecided comparator leaves the SR latch at the
+       previous bit, so the logic stores a random bit near each threshold.
+     - Three sizings of the StrongARM missed speed or offset (``runs/attempts/comparator.md``), so the
+       comparator became a double-tail: a PMOS-input integrating stage and an NMOS-triggered latch with
+       the whole supply. Budget: CK falling to CMP at VDD/2 within 1.2 ns for 0.5 LSB at every corner.
+     - ``comparator`` bench (one channel's real sampler_cdac holding the sample on floating top
+       plates) and its own row ``comparator_decision`` at 4 corners; ``decision_near_ns`` is printed for
+       the model.
+     - DECISION_STATUS
+   * - D2
+     - CK's duty cycle is never measured, and at a 45 % high phase the DAC gets 0.715 ns against the
+       0.736 ns it needs at slow_cold.
+     - Duty cycle 50 +- 3 % at every corner and in every mismatch draw.
+     - ``delay_line`` and ``skew_mc`` print ``duty_pct``, held by the rows ``duty_cycle`` (4 corners)
+       and ``duty_cycle_mismatch`` (60 draws at slow_cold); tests of the measurement in
+       ``tests/test_delay.py``.
+     - DUTY_STATUS
+   * - D3
+     - Inter-channel offset 2.47 LSB against 2. The latch is about 80 % of the variance, and the top
+       plates attenuate the signal to about 0.62.
+     - More gain ahead of the latch at a smaller input capacitance, from D1's double-tail.
+     - ``offset_sigma`` (locked, 30 draws at typical); ``offset_mc`` prints each channel's offset.
+     - OFFSET_STATUS
+   * - D4
+     - Benches that can pass falsely: a comparator bench on driven replicas of the top plates, an adc
+       stimulus that need not cross the major carries, and a trim step blamed on the shared
+       attenuation.
+     - The comparator bench holds the sample on the real array. The adc words sweep from the bottom
+       rail over the top and back, and the bench prints the carries crossed. The trim step is measured
+       against the channel's own sampled input in the same run.
+     - ``comparator_decision``; ``adc_carries`` (64, 128 and 192 crossed at 4 corners);
+       ``trim_step`` (0.45 to 0.55 LSB at 4 corners) on the sampler_cdac bench.
+     - BENCH_STATUS
+   * - D5
+     - Receiver start-up from a supply ramp with the clock AC-coupled was never shown, and a whole-ADC
+       start was seen stuck high.
+     - The receiver alone starts from a 1 us ramp with 20 pF coupling, no shunt and no precharge. The
+       stuck start was a slow one: the empty coupling capacitors hold the pair off until the bias
+       divider has charged them to about 0.33 V, about 400 ns from a 100 ns ramp at slow_cold.
+     - ``receiver_startup`` bench and its row (at most 500 ns at 4 corners).
+     - STARTUP_STATUS

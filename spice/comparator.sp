@@ -1,56 +1,65 @@
-* PMOS-input StrongARM comparator with an SR output latch
+* double-tail comparator: PMOS-input integrating stage, NMOS-triggered latch, SR output latch
 
 .subckt comparator INP INN CLK OUTP OUTN VDD VSS
 
-* evaluate while CLK is high
-XMck1n CKB CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the 16 um tail gate and the four resets
-XMck1p CKB CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* clock inverter, evaluate while CLK is high
+XMck1n CKB CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMck1p CKB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* tail and input pair
-* The pair is one finger on purpose. Its drain junctions are most of the X-node capacitance,
-* which sets the integration time and so the gain ahead of the latch (fingered, the offset doubles).
-XMtail TAIL CKB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; a switch, so the pair starts at full current
-XMin1 X1 INP TAIL VDD sg13_lv_pmos w=48u l=0.35u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u ; 0.76 mV pair sigma, and a gm large against the latch mismatch
-XMin2 X2 INN TAIL VDD sg13_lv_pmos w=48u l=0.35u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+* integrating stage
+* A StrongARM sized for this offset decides too late at slow_cold, because its latch hangs under
+* tail and pair. Here the pair only charges DI1 and DI2, and the latch below has the whole supply.
+XMtail TAIL CKB VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u ; narrow on purpose, so TAIL sags and the pair integrates at a higher gm/ID
+* The pair is four 6 um units a side. Separate instances give each unit its own length error,
+* which averages out, where one four-finger device would share a single one.
+XMin1a DI1 INP TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
+XMin1b DI1 INP TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
+XMin1c DI1 INP TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
+XMin1d DI1 INP TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
+XMin2a DI2 INN TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
+XMin2b DI2 INN TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
+XMin2c DI2 INN TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
+XMin2d DI2 INN TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
+XMrd1 DI1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrd2 DI2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* cross-coupled latch
-XMlp1 Q1 Q2 X1 VDD sg13_lv_pmos w=6u l=0.18u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; L = 0.18 um for a lower |Vth| at 1.08 V and -40 C
-XMlp2 Q2 Q1 X2 VDD sg13_lv_pmos w=6u l=0.18u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMln1 Q1 Q2 VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; L = 0.26 um has the most current per gate area at Vgs = 0.5 V, ss -40 C (nmos gm/ID table)
-XMln2 Q2 Q1 VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* latch, triggered as DI1 and DI2 pass the NMOS threshold
+XMj1 Y1 DI1 VSS VSS sg13_lv_nmos w=6u l=0.35u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; its mismatch is divided only by the first stage's gain, so it is far from minimum size
+XMj2 Y2 DI2 VSS VSS sg13_lv_nmos w=6u l=0.35u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMln1 NQ1 NQ2 Y1 VSS sg13_lv_nmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMln2 NQ2 NQ1 Y2 VSS sg13_lv_nmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlp1 NQ1 NQ2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMlp2 NQ2 NQ1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpc1 NQ1 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMpc2 NQ2 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* reset while CLK is low
-XMrx1 X1 CKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMrx2 X2 CKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMrq1 Q1 CKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMrq2 Q2 CKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* set and reset buffers
+* NQ1 and NQ2 drive inverters only, so their load does not depend on the state the SR latch holds.
+XMb1n RST NQ1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMb1p RST NQ1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMb2n SET NQ2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMb2p SET NQ2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* output inverters
-XMb1n NQ1 Q1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb1p NQ1 Q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMb2n NQ2 Q2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb2p NQ2 Q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* NAND SR latch, holds the decision through reset
-XMs1p OUTP NQ2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMs2p OUTP OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMs1n OUTP NQ2 SP VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMs2n SP OUTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMs3p OUTN NQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMs4p OUTN OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMs3n OUTN NQ1 SN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMs4n SN OUTP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* SR latch, holds the decision through reset
+XMset OUTN SET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrst OUTP RST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqap OUTP OUTN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMqan OUTP OUTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMqbp OUTN OUTP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMqbn OUTN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire estimates
-Cw1 CKB VSS 3f
+Cw1 CKB VSS 2f
 Cw2 TAIL VSS 1f
-Cw3 X1 VSS 1f
-Cw4 X2 VSS 1f
-Cw5 Q1 VSS 1f
-Cw6 Q2 VSS 1f
-Cw7 NQ1 VSS 0.5f
-Cw8 NQ2 VSS 0.5f
-Cw9 OUTP VSS 1f
-Cw10 OUTN VSS 1f
+Cw3 DI1 VSS 1f
+Cw4 DI2 VSS 1f
+Cw5 Y1 VSS 0.5f
+Cw6 Y2 VSS 0.5f
+Cw7 NQ1 VSS 1f
+Cw8 NQ2 VSS 1f
+Cw9 SET VSS 0.5f
+Cw10 RST VSS 0.5f
+Cw11 OUTP VSS 1f
+Cw12 OUTN VSS 1f
 
 .ends comparator

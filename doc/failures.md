@@ -107,21 +107,51 @@ the start paired the wrong edges. The measures now search from each cycle's benc
 **Comparator too slow.** The first comparator took 1.1 ns at typical. At turn-on the input pair's
 channel charge pulls the X nodes below ground, and the latch works near threshold at 1.08 V. A
 stronger clock inverter and wider latches with 0.18 um and 0.26 um channels helped, but the slow
-corners still take about 1.4 ns against the 0.6 ns budget. Within half an LSB of threshold the
-output rises 1.6 to 1.9 ns after CK falls at slow_cold (offset_mc, seeds 1 to 6), longer than the
-1.67 ns low phase, so the logic can take such a decision late. This stays open.
+corners still took about 1.4 ns, and within half an LSB of threshold 1.6 to 1.9 ns at slow_cold
+(offset_mc, seeds 1 to 6), longer than the 1.67 ns low phase.
 
 **Comparator offset too large.** A 24 um input pair gave 3.5 mV sigma, because the preamplifier gain
-was too low to hide the latch mismatch. A 48 um single-finger pair gives 1.78 mV. Splitting the pair
-into fingers cut the X-node capacitance and doubled the offset, so it stays one finger. The channel
-offset is still about 1.4 LSB against the 1.0 LSB budget.
+was too low to hide the latch mismatch. A 48 um single-finger pair gave 1.78 mV, about 1.4 LSB a
+channel, and an inter-channel sigma of 2.47 LSB against 2 (offset_mc, typical, seeds 1 to 30).
+
+**StrongARM sizing missed speed and offset together.** Three sizings are recorded in
+`runs/attempts/comparator.md`. A smaller pair loads the top plates and the X nodes less and decides
+in 1.26 ns at slow_cold, but the gain ahead of the latch falls and the channel offset rises to 2.7
+LSB. A current-limited tail raises the pair's gain, but the latch, which hangs under tail and pair,
+then stalls at 1.08 V and -40 C. The comparator is now a double-tail: the PMOS pair integrates onto
+two small nodes, and an NMOS-triggered latch with the whole supply regenerates once they pass the
+NMOS threshold. It decides in 1.168 ns at slow_cold and 0.418 to 1.096 ns elsewhere (comparator
+bench, nominal), and the inter-channel offset sigma is 1.71 LSB (offset_mc, typical, seeds 1 to 30).
+
+**A latch released by PMOS hold devices regenerated early.** In that double-tail variant the latch's
+own mismatch set the offset, 5.3 LSB in all and 4.2 LSB from the latch alone. The latch now stays
+precharged until DI1 and DI2 pass the NMOS threshold.
+
+**One four-finger pair shares one length error.** The kit draws its 2 nm length mismatch once per
+instance. Four separate 6 um units a side brought the inter-channel sigma from 2.17 to 1.71 LSB.
+Splitting the latch devices the same way cost 37 ps at slow_cold, so they stay single devices.
+
+**Comparator power over its budget.** The double-tail draws 0.086 mW a channel at typical against
+0.05 mW, as the first cut did in the same bench (0.085 mW). Most of its 336 fC a decision charges
+the pair's channels and the DI nodes, which the offset needs. This stays open.
+
+**The channel threshold is not at zero input.** It sits 0.15 to 0.24 LSB above zero, and the sampler
+alone holds TOPP about 150 uV above TOPN at zero input (typical). The comparator bench therefore
+searches the threshold first. The cause is not found yet. One candidate is the trim groups, whose P
+and N sides have different switches on with OFS at zero.
 
 **DAC settling took 1.65 ns at slow_cold.** Minimum gates drove large switch drivers, and minimum CM
 switches on the trim capacitors left a 220 ps tail. A tapered decode and trim switches scaled per
 unit bring the 64 LSB step to 0.25 LSB in 736 ps.
 
-**Offset trim steps short.** A trim step moves the threshold by 0.40 to 0.44 LSB, not 0.5 LSB,
-because the trim capacitors share the top plates' parasitic attenuation. This stays open.
+**Offset trim steps read short.** A trim step was noted at 0.40 to 0.44 LSB, blamed on the trim
+capacitors sharing the top plates' parasitic attenuation. That attenuation scales trim and signal
+alike, and no circuit change since could explain the figure. The top-plate step of one trim unit,
+0.68 to 0.70 mV, over an LSB taken from the array alone (353 fF of signal over 395 fF, 1.75 mV)
+gives 0.39 to 0.40 LSB, so the likely cause is a reference that left the parasitics out. Measured
+against the channel's own sampled input in the same run, the step is 0.496 to 0.500 LSB at the four
+corners (sampler_cdac), and 0.50 to 0.54 LSB through the comparator (offset_mc, nominal, typical and
+slow_cold). The sampler_cdac bench now prints it against the input, held by the row trim_step.
 
 **offset_mc bisection clustered.** ngspice reads `let a = x > y` as a redirect to a file, and loop
 vectors vanish after `destroy all`. The bisection uses `gt` and keeps its state in shell variables.
@@ -138,6 +168,31 @@ give exactly the former answers, and a draw takes about 85 CPU seconds in place 
 **Several decisions in one transient moved the threshold.** The comparator's tail node floats in
 reset and remembers the last evaluation for microseconds, so a second decision in the same
 transient landed more than 0.06 LSB away from a fresh one. Every decision keeps its own run.
+
+## Layout of delay_pair
+
+**N2 carried three times its estimate.** The first array paired rows around shared buses and had
+nine N2 Metal1 straps a line, and extraction gave N2 151 fF, 107 fF of it to the control lines.
+Moving the straps away from the control-line pads and narrowing the poly between units gave 114 fF.
+Fingers that cross every strip of a bank column, with one N2 strap under the array, give 51 fF
+against the schematic's 4 fF estimate. The wide span on the drawn pair is 7 to 12 % below the
+schematic (159.7 against 171.2 ps at fast_cold, delay_pair bench).
+
+**LVS saw 236 NMOS against 68.** Each NAND finger pair had its own series node, where the schematic
+has one node a bit. The series nodes are now contacted and joined on Metal2.
+
+**DRC.** GatPoly notches beside the gate-contact pads, Metal1 gate pads under the minimum area, NW.c
+at the contact heads of the 0.15 um devices, pSD.i above the 2 um PMOS, Metal3 risers 200 nm apart,
+short Metal2 and Metal4 wires under the minimum area, NW.f between the stage row and the array's
+substrate tie, and V1.c1 on a narrowed bank bus. Each was fixed in the script.
+
+**The extracted pair made delay_line five times slower.** Magic extracts every finger as its own
+device, 1536 MOS for the pair against 112 in the schematic, and delay_line took 49 to 52 CPU minutes
+a corner. `layout/merge_parallel.py` folds the fingers that share nets, width, length and model
+parameters into one instance with m and their mean junctions. The delay_pair bench gives 216.77 ps
+of span on the merged netlist against 216.77 ps on Magic's (typical), in 4.5 s against 55 s. A
+first merge that summed widths into multi-finger devices lost the extraction's pre_layout=0 and moved
+the span by 6 %, because the kit's fringe and overlap terms depend on ng and pre_layout.
 
 ## Whole ADC
 
