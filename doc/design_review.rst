@@ -32,8 +32,9 @@ Serious
        slow corners.
      - Settle a 64 LSB step to 0.25 LSB within 0.8 ns at the slow corners. Every d_cosim bridge uses the
        locked corner parameter ``logic_delay``.
-     - ``adc`` at every corner; the sampler bench prints the settling.
-     - linearity met at 4 corners; settling 736 ps at slow_cold
+     - ``adc`` at every corner; the sampler bench prints the settling, held by the row
+       ``dac_settling`` (at most 780 ps).
+     - linearity met at 4 corners; settling 753 ps at slow_cold
    * - R3
      - An ideal quantizer sampled at the CK edge shows up to 1.3 LSB of error that no fit removes.
      - The ideal quantizer takes the source voltage at each word's own PHI_S crossing, measured in the
@@ -168,8 +169,8 @@ Second reading
    * - S1
      - Nothing budgets the comparator-to-logic path. At a slow corner with a 45 % low phase the decision
        reaches the logic late in the cycle, and a flow that assumes an early input shows false slack.
-     - The flow constrains CMP0 and CMP1 with an input delay of the CK low phase at 45 % duty plus the
-       CMPCK buffer and the comparator's slow-corner decision time.
+     - The flow constrains CMP0 and CMP1 with an input delay of the CK high phase at 53 % duty plus the
+       comparator row's 1.2 ns, which the ``comparator_decision`` row holds at every corner.
      - the logic flow bench, with its input delay.
      - flow not built yet, listed in signoff/pending
    * - S2
@@ -177,8 +178,10 @@ Second reading
        line misses them.
      - delay_pair's own analog configuration holds all six rows on the extracted netlist at all four
        corners, and no release is cut while it is missing.
-     - the delay_pair configuration.
-     - layout not built yet, listed in signoff/pending
+     - the delay_pair configuration (DRC, LVS, extraction, ``pair_wide_span``), and every bench that
+       holds the pair simulates its extraction.
+     - drawn; DRC clean, LVS matched, the delay rows met on the extraction at 4 corners; the model
+       agreement row waits for the model
    * - S3
      - Bisecting the offset with alterparam reloads the circuit and can redraw the mismatch, so the
        result clusters round zero.
@@ -214,7 +217,7 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
      - ``comparator`` bench (one channel's real sampler_cdac holding the sample on floating top
        plates) and its own row ``comparator_decision`` at 4 corners; ``decision_near_ns`` is printed for
        the model.
-     - DECISION_STATUS
+     - met at 4 corners, 0.418 ns (fast_cold) to 1.168 ns (slow_cold); near threshold 0.449 to 1.382 ns
    * - D2
      - CK's duty cycle is never measured, and at a 45 % high phase the DAC gets 0.715 ns against the
        0.736 ns it needs at slow_cold.
@@ -222,13 +225,13 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
      - ``delay_line`` and ``skew_mc`` print ``duty_pct``, held by the rows ``duty_cycle`` (4 corners)
        and ``duty_cycle_mismatch`` (60 draws at slow_cold); tests of the measurement in
        ``tests/test_delay.py``.
-     - DUTY_STATUS
+     - met, 49.33 to 49.46 % at 4 corners and 48.32 to 50.47 % in 60 draws
    * - D3
      - Inter-channel offset 2.47 LSB against 2. The latch is about 80 % of the variance, and the top
        plates attenuate the signal to about 0.62.
      - More gain ahead of the latch at a smaller input capacitance, from D1's double-tail.
      - ``offset_sigma`` (locked, 30 draws at typical); ``offset_mc`` prints each channel's offset.
-     - OFFSET_STATUS
+     - met, 1.71 LSB (channel sigmas 1.42 and 0.89 LSB); channel 0 is above its 1.0 LSB budget
    * - D4
      - Benches that can pass falsely: a comparator bench on driven replicas of the top plates, an adc
        stimulus that need not cross the major carries, and a trim step blamed on the shared
@@ -238,7 +241,7 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
        against the channel's own sampled input in the same run.
      - ``comparator_decision``; ``adc_carries`` (64, 128 and 192 crossed at 4 corners);
        ``trim_step`` (0.45 to 0.55 LSB at 4 corners) on the sampler_cdac bench.
-     - BENCH_STATUS
+     - met at 4 corners; trim step 0.494 to 0.500 LSB
    * - D5
      - Receiver start-up from a supply ramp with the clock AC-coupled was never shown, and a whole-ADC
        start was seen stuck high.
@@ -246,4 +249,4 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
        stuck start was a slow one: the empty coupling capacitors hold the pair off until the bias
        divider has charged them to about 0.33 V, about 400 ns from a 100 ns ramp at slow_cold.
      - ``receiver_startup`` bench and its row (at most 500 ns at 4 corners).
-     - STARTUP_STATUS
+     - met at 4 corners, 3.6 to 94 ns

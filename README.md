@@ -16,79 +16,118 @@ VINP/VINN ------------------------------------------> both samplers       D<7:0>
 ```
 
 Every analog block is one hand-written SPICE subcircuit under `spice/` on the kit's sg13_lv MOS,
-rppd and cap_cmim devices. The two delay lines form `delay_pair`, the cell that will be drawn. The
-conversion logic in `rtl/` runs inside ngspice through d_cosim with Verilator, behind transistor
-inverters on every pin.
+rppd and cap_cmim devices. The two delay lines form `delay_pair`, which is drawn by a gdstk script
+(`layout/delay_pair.py`, picture in `layout/delay_pair.png`), signed off on its own in
+`signoff/delay_pair.toml`, and simulated from its extraction in every bench that holds it. The
+other blocks are still schematics with estimated wire loads. The conversion logic in `rtl/` runs
+inside ngspice through d_cosim with Verilator, behind transistor inverters on every pin.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run` in one
-whole CI run on a clean clone with the seeds that signoff assigns. Corners: typical (tt, 1.20 V,
-27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -40 C).
+Every figure below comes from one whole CI run on a clean clone (commit bf2f34a), simulated by
+`signoff run` with the seeds that signoff assigns. "Extracted pair" means that delay_pair is its
+Magic extraction with parallel fingers merged and every other block is the schematic. Corners:
+typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold
+(ff, 1.32 V, -40 C).
 
-| Row | Limit | Figure | Bench and corners | State |
-|---|---|---|---|---|
-| Wide range span | >= 120 ps | 174.5 ps (fast_cold) to 319.0 ps (slow_hot) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Wide range monotonic | step >= 0 ps | smallest step 2.20 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Fine range smallest step | >= 0.25 ps | 0.455 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Fine range largest step | <= 1.2 ps | 1.031 ps (slow_hot) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Fine range span | >= 25 ps | 31.3 ps (fast_cold) | delay_line, 4 corners | met on the schematic; extracted pending |
-| Insertion, wide code 63 (own row) | <= 1350 ps | 1101 ps (slow_hot) | delay_line, 4 corners | met |
-| Insertion, fine code 0 (own row) | >= 300 ps | 331 ps (fast_cold) | delay_line, 4 corners | met |
-| Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma 11.7 ps | skew_mc, slow_cold, seeds 1 to 60 | met |
-| Linearity at typical | <= 2 LSB | 0.86 LSB | adc, typical | met |
-| Linearity at every corner | <= 2 LSB | 0.86 (typical), 1.43 (slow_cold), 0.96 (slow_hot), 0.91 LSB (fast_cold) | adc, 4 corners | met |
-| Power at typical | <= 1.5 mW | 0.78 mW (transistors; the logic's own power awaits the flow) | adc, typical | met |
-| Inter-channel offset sigma | <= 2 LSB | 2.47 LSB (channel sigmas 1.96 and 1.47 LSB) | offset_mc, typical, seeds 1 to 30 | open |
-| Model delay agreement | <= 1.5 ps | not built | model | open |
-| SNDR at 24.4 MHz (model) | >= 46 dB | not built | model_mc | open |
-| SFDR at 24.4 MHz (model, stretch) | >= 55 dB | not built | model_mc | stretch |
-| Logic bench failures | 0 | 0 of 4819 checks | logic_bench | met |
-| Logic unknown outputs after reset | 0 | 0 | logic_reset | met |
-| Logic slack and routing | >= 0 ns, 0 | not built | logic_flow | open |
+| Row | Limit | Figure | Bench, corners, seeds | Netlist | State |
+|---|---|---|---|---|---|
+| Wide range span | >= 120 ps | 160.1 (fast_cold) to 284.7 ps (slow_cold) | delay_line, 4 corners | extracted pair | met |
+| Wide range monotonic | step >= 0 ps | smallest step 1.42 ps (typical) | delay_line, 4 corners | extracted pair | met |
+| Fine range smallest step | >= 0.25 ps | 0.403 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
+| Fine range largest step | <= 1.2 ps | 0.993 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
+| Fine range span | >= 25 ps | 27.8 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
+| Drawn pair wide span | >= 120 ps | 159.7 (fast_cold) to 286.1 ps (slow_cold) | delay_pair, 4 corners | extracted, Magic's own | met |
+| Insertion, wide code 63 (own row) | <= 1350 ps | 1070 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
+| Insertion, fine code 0 (own row) | >= 300 ps | 330 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
+| CK duty cycle (own row) | 47 to 53 % | 49.33 to 49.46 % | delay_line, 4 corners | extracted pair | met |
+| Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma 14.7 ps | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
+| CK duty cycle under mismatch (own row) | 47 to 53 % | 48.32 to 50.47 % | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
+| Receiver start-up (own row) | <= 500 ns | 3.6 (typical) to 94.0 ns (slow_cold) | receiver_startup, 4 corners | schematic | met |
+| Linearity at typical | <= 2 LSB | 0.84 LSB | adc, typical | extracted pair | met |
+| Linearity at every corner | <= 2 LSB | 0.84 (typical), 0.99 (slow_cold), 1.46 (slow_hot), 0.95 LSB (fast_cold) | adc, 4 corners | extracted pair | met |
+| Major carries crossed (own row) | 3 | 64, 128 and 192 at every corner | adc, 4 corners | extracted pair | met |
+| Power at typical | <= 1.5 mW | 0.81 mW (transistors; the logic's own power awaits the flow) | adc, typical | extracted pair | met |
+| Inter-channel offset sigma | <= 2 LSB | 1.71 LSB (channel sigmas 1.42 and 0.89 LSB) | offset_mc, typical, seeds 1 to 30 | schematic | met |
+| Comparator decision (own row) | <= 1.2 ns | 0.418 (fast_cold) to 1.168 ns (slow_cold) | comparator, 4 corners | schematic | met |
+| Comparator power (own row) | <= 0.05 mW a channel | 0.086 mW | comparator, typical | schematic | open |
+| DAC settling, 64 LSB to 0.25 LSB (own row) | <= 780 ps | 753 ps (slow_cold) | sampler_cdac, 4 corners | schematic | met |
+| Offset trim step (own row) | 0.45 to 0.55 LSB | 0.494 to 0.500 LSB | sampler_cdac, 4 corners | schematic | met |
+| Model delay agreement | <= 1.5 ps | not built | model | | open |
+| SNDR at 24.4 MHz (model) | >= 46 dB | not built | model_mc | | open |
+| SFDR at 24.4 MHz (model, stretch) | >= 55 dB | not built | model_mc | | stretch |
+| Logic bench failures | 0 | 0 | logic_bench | RTL | met |
+| Logic unknown outputs after reset | 0 | 0 | logic_reset | RTL | met |
+| Logic slack and routing | >= 0 ns, 0 | not built | logic_flow | | open |
 
-The whole ADC converts a 1.1 MHz full-scale sine in one ngspice transient with every analog block as
-transistors and the logic in d_cosim. At typical the fitted gain is 0.983 and the offset -0.10 LSB,
-every sample lies 685 ps after its CK falling edge, and the two channels' samples lie within 8.8 ps
-of six cycles apart. The first word after reset is channel 0 and the channels then alternate.
-`signoff/pending` lists what is open and why. Block budgets that are still missed (comparator speed
-and offset, offset trim step, comparator power) are described in doc/failures.md.
+The drawn pair is 198 x 81 um, DRC clean and LVS matched, and its extraction adds 51 fF to each
+line's stage-2 node against the schematic's 4 fF estimate, so its spans sit 7 to 12 % below the
+schematic's. The comparator is a double-tail (a PMOS-input integrating stage ahead of an NMOS latch)
+after three StrongARM sizings missed speed or offset (`runs/attempts/comparator.md`). Its decision
+within 0.05 LSB of threshold takes 0.449 to 1.382 ns, which the model will carry. Its power is over
+the block budget and stays open.
+
+Start-up is shown: the receiver starts from a 1 us supply ramp with the clock AC-coupled through
+20 pF and no shunt or precharge, at every corner. No block has a feedback amplifier, so no
+stability row applies. Four crossings of the specification's ranges (ss at 1.32 V and -40 C, ff at
+1.08 V and 85 C, and slow or fast transistors with the other passives) were run once outside CI on
+each block's shortest bench, and every block met its rows there (doc/corners.md).
+
+`signoff/pending` lists what is open and why. Block budgets that are still missed (comparator power,
+channel 0's own offset of 1.42 LSB against 1.0, tracking time constant 65 ps at the slow corners
+against 60) are described in doc/failures.md.
 
 ## Set-up
 
-On a fresh machine of this project's kind (ngspice, Verilator, Icarus, the IHP SG13G2 kit under
+On a fresh machine of this project's kind (ngspice, Verilator, Icarus, KLayout, Magic, the IHP SG13G2 kit under
 `$PDK_ROOT` and the `signoff` command installed):
 
     make typical      # builds the Python environment and the logic, runs the whole ADC at typical
     make test         # the measurement and logic tests
 
 `make typical` prints the 32 interleaved codes with their ideal codes and the worst error after a
-best-fit gain and offset. Other targets are `make tables` (gm/ID and inverter-delay tables in
-`tables/`), `make corners`, `make mc SEED=7`, `make rtl` and `make signoff`. A single bench runs at
-one corner with `make run BENCH=delay_line CORNER=slow_cold`, or through sign-off with
-`signoff sim signoff/orgel_skew.toml delay_line --corner slow_cold`.
+best-fit gain and offset, and the carries that the words crossed. Other targets are `make tables`
+(gm/ID and inverter-delay tables in `tables/`), `make corners`, `make mc SEED=7`, `make rtl` and
+`make signoff`. A single bench runs at one corner with `make run BENCH=delay_line CORNER=slow_cold`,
+or through sign-off with `signoff sim signoff/orgel_skew.toml delay_line --corner slow_cold`.
+
+The drawn pair is rebuilt by every simulating target. `make extracted` draws the GDS, extracts it
+with `signoff extract` and merges each device's fingers into one instance with m
+(`layout/merge_parallel.py`), which simulates as the fingers do at a tenth of the CPU time.
+`make layout` then runs the pair's own sign-off (DRC, LVS, extraction, the delay_pair bench) and
+the delay_line bench on the extraction at the four corners. `make crossings` runs each block's
+shortest bench at the four crossed corners of doc/corners.md. No GDS or extraction is committed.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's locked
-rows in `signoff/orgel_skew.limits.toml`. `signoff run signoff/orgel_skew.toml` runs them all. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+rows in `signoff/orgel_skew.limits.toml` and, for the drawn pair, `signoff/delay_pair.limits.toml`.
+`signoff run signoff/orgel_skew.toml` runs the ADC's benches and `signoff run
+signoff/delay_pair.toml` the pair's DRC, LVS, extraction and its own row. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, the one list of what is not met or not built yet, which CI prints. `.ci/run`
-installs what it uses, builds the logic from source, runs `make test` and runs `signoff run` on
-every configuration in `signoff/`.
+installs what it uses, builds the logic and the pair's extraction from source, runs `make test` and
+runs `signoff run` on every configuration in `signoff/`. In the run above delay_pair ended in
+SIGNOFF PASS and orgel_skew in SIGNOFF OPEN, with the three planted faults (logic, comparator clock
+inverter, the pair's N2 via) all caught.
 
 ## CPU time
 
-Measured with other benches running on the same 8 cores, so a quiet machine is somewhat faster.
+Each figure is the time from a run's deck being written to its last output, in the CI run above,
+with all 8 cores busy, so it stands for one core's CPU time under load.
 
 | Bench | What it simulates | CPU each run | Runs in CI |
 |---|---|---|---|
-| delay_line | receiver, delay pair, both clock drivers, 256 codes in one transient | 8 to 11 min | 4 |
-| skew_mc | receiver, delay pair, both clock drivers, 6.5 cycles | 19 to 33 s | 60 |
-| adc | the whole ADC, 695 ns | 17 to 24 min | 4 |
-| offset_mc | both channels' front ends, 9 sample-and-compare runs | 84 to 110 s | 30 |
+| delay_line | receiver, extracted pair, both clock drivers, 256 codes in one transient | 5.6 to 6.6 min | 4 |
+| skew_mc | receiver, extracted pair, both clock drivers, 6.5 cycles | 13 to 22 s | 60 |
+| adc | the whole ADC with the extracted pair, 695 ns | 12.7 to 17.1 min | 4 |
+| offset_mc | both channels' front ends, 9 sample-and-compare runs | 49 to 100 s | 30 |
+| comparator | one channel's front end, threshold search and four decisions | 63 to 78 s | 4, and 4 for its fault |
+| receiver_startup | the receiver from a supply ramp, 1.5 us | 46 to 52 s | 4 |
+| sampler_cdac | one sampler with a comparator load, three runs | 20 to 26 s | 4 |
+| delay_pair | the extracted pair alone (Magic's netlist, unmerged) | 48 to 57 s | 4 |
+| DRC, LVS, extraction of the pair | KLayout and Magic | 14 s | 1, and LVS for its fault |
 | logic_bench, logic_reset | Icarus | under 1 s | 1 each |
 
-One whole `.ci/run` on a clean clone took 30 minutes on 8 cores (195 CPU minutes). The four adc runs
-start about 6 minutes in, once the delay_line runs and most skew_mc draws are done, and set the
-wall time.
+One whole `.ci/run` on a clean clone took 24 minutes on 8 cores (154 CPU minutes). The four adc runs
+set the wall time.
