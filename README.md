@@ -79,8 +79,8 @@ against 60) are described in doc/failures.md.
 
 ## Set-up
 
-On a fresh machine of this project's kind (ngspice, Verilator, Icarus, KLayout, Magic, the IHP SG13G2 kit under
-`$PDK_ROOT` and the `signoff` command installed):
+On a fresh machine of this project's kind (ngspice, Verilator, Icarus, KLayout, Magic, the IHP
+SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed):
 
     make typical      # builds the Python environment and the logic, runs the whole ADC at typical
     make test         # the measurement and logic tests
