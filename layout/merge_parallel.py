@@ -1,8 +1,9 @@
 """Merge the parallel fingers of an extracted netlist into one device with m for simulation.
 
 Fingers on the same nets with the same w, l and model parameters become one instance with m fingers
-and the mean junction areas and perimeters, which simulates exactly as the fingers do. The kit's
-mismatch scales with the m*w*l area, as for the separate units of a bank.
+and the mean junction areas and perimeters, which simulates as the fingers do. The kit's threshold
+and mobility mismatch scale with the m*w*l area, as for the separate units of a bank, but its
+width and length errors are drawn once for the whole group.
 """
 
 import argparse
@@ -13,7 +14,7 @@ from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 JUNCTIONS = ("ad", "as", "pd", "ps")
-SUMMED = ("w",) + JUNCTIONS
+REQUIRED = ("w", "l") + JUNCTIONS
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -60,7 +61,7 @@ def merge(lines):
             if not text:
                 raise NetlistError(f"line {number}: unparsed parameter {field!r}")
             parameters[name.lower()] = text
-        missing = [name for name in SUMMED + ("l",) if name not in parameters]
+        missing = [name for name in REQUIRED if name not in parameters]
         if missing:
             raise NetlistError(f"line {number}: {model} without {', '.join(missing)}")
 
