@@ -192,7 +192,10 @@ a corner. `layout/merge_parallel.py` folds the fingers that share nets, width, l
 parameters into one instance with m and their mean junctions. The delay_pair bench gives 216.77 ps
 of span on the merged netlist against 216.77 ps on Magic's (typical), in 4.5 s against 55 s. A
 first merge that summed widths into multi-finger devices lost the extraction's pre_layout=0 and moved
-the span by 6 %, because the kit's fringe and overlap terms depend on ng and pre_layout.
+the span by 6 %, because the kit's fringe and overlap terms depend on ng and pre_layout. The merged
+instance draws the kit's 4 nm width and 2 nm length errors once for its whole group, where the
+threshold and mobility terms scale with its area, so skew_mc sees slightly more bank mismatch than
+the drawn units have.
 
 ## Whole ADC
 
