@@ -2,9 +2,9 @@
 
 .subckt comparator INP INN CLK OUTP OUTN VDD VSS
 
-* clock inverter, evaluate while CLK is high
-XMck1n CKB CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMck1p CKB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* clock inverter, evaluate while CLK is high; it drives the tail and the two DI resets only
+XMck1n CKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMck1p CKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * integrating stage
 * A StrongARM sized for this offset decides too late at slow_cold, because its latch hangs under
@@ -20,8 +20,10 @@ XMin2a DI2 INN TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u
 XMin2b DI2 INN TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
 XMin2c DI2 INN TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
 XMin2d DI2 INN TAIL VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=1.59p ad=1.14p ps=9.53u pd=6.38u
-XMrd1 DI1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrd2 DI2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* DI resets: 0.3 um devices took over 1 ns to clear DI, and all that time Mj held the latch's
+* precharge against its own pull-down, about 45 fC a decision at typical.
+XMrd1 DI1 CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrd2 DI2 CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch, triggered as DI1 and DI2 pass the NMOS threshold
 XMj1 Y1 DI1 VSS VSS sg13_lv_nmos w=6u l=0.35u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; its mismatch is divided only by the first stage's gain, so it is far from minimum size

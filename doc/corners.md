@@ -33,22 +33,25 @@ locked corners.
 | sampler_cdac | settle_ps | at most 780 | 360 | 411 | 725 | 259 |
 | sampler_cdac | trim_step_lsb | 0.45 to 0.55 | 0.497 | 0.499 | 0.500 | 0.494 |
 | sampler_cdac | track_tau_ps | | 41.1 | 51.0 | 55.6 | 41.8 |
-| comparator | decision_ns | at most 1.2 | 0.642 | 0.647 | 1.171 | 0.418 |
-| comparator | decision_near_ns | | 0.705 | 0.711 | 1.384 | 0.450 |
+| comparator | decision_ns | at most 1.2 | 0.638 | 0.643 | 1.159 | 0.417 |
+| comparator | decision_near_ns | | 0.708 | 0.717 | 1.376 | 0.451 |
 | comparator | wrong_decisions | 0 | 0 | 0 | 0 | 0 |
-| comparator | power_mw | | 0.102 | 0.075 | 0.054 | 0.118 |
+| comparator | power_mw | | 0.088 | 0.066 | 0.051 | 0.100 |
 | logic_cosim | code_errors | 0 | 0 | 0 | 0 | 0 |
 | logic_cosim | sel0_delay_ns | | 0.514 | 0.763 | 0.791 | 0.301 |
 
 The fast crossing with slow passives sits next to fast_cold, where the fine range has least margin,
-so the delay_line bench also ran there: wide span 160.1 ps, smallest wide step 2.04 ps, fine steps
-0.397 to 0.495 ps, fine span 27.8 ps, insertion 330 to 493 ps and duty cycle 49.46 %. Every delay
-row holds.
+so the delay_line bench also ran there: wide span 159.1 ps, smallest wide step 1.58 ps, fine steps
+0.391 to 0.529 ps, fine span 27.8 ps, insertion 331 to 492 ps and duty cycle 49.46 %. Every delay
+row holds. (On commit 48da871, before the comparator clock gate in clock_driver was widened, the
+same run read 160.1 ps, 2.04 ps, 0.397 to 0.495 ps, 27.8 ps, 330 to 493 ps and 49.46 %.)
 
-The comparator's decision at slow_passives_fast (1.171 ns) is its slow_cold figure (1.168 ns) with
-bcs passives, so the crossing adds nothing to that row's 30 ps of margin. Its power only matters at
+The comparator's decision at slow_passives_fast (1.159 ns) is its slow_cold figure (1.156 ns) with
+bcs passives, so the crossing adds little to that row's 44 ps of margin. Its power only matters at
 typical, where its own row holds it.
 
-The receiver_startup, delay_pair, skew_mc, logic_cosim and delay_line runs were made on commit
-48da871, and the comparator and sampler_cdac runs on the commit that added the double-tail
-comparator (the same circuits otherwise).
+The delay_pair runs were made on commit 48da871 and the sampler_cdac runs on the commit that added
+the double-tail comparator. The comparator, receiver_startup, logic_cosim, skew_mc and delay_line
+runs were repeated on the commit that sped up the comparator's reset and widened its clock gate in
+clock_driver, which loads CK. The receiver_startup, logic_cosim and skew_mc figures came out the
+same to the digits shown; the delay_line figures above moved a little.

@@ -132,8 +132,23 @@ instance. Four separate 6 um units a side brought the inter-channel sigma from 2
 Splitting the latch devices the same way cost 37 ps at slow_cold, so they stay single devices.
 
 **Comparator power over its budget.** The double-tail draws 0.086 mW a channel at typical against
-0.05 mW, as the first cut did in the same bench (0.085 mW). Most of its 336 fC a decision charges
-the pair's channels and the DI nodes, which the offset needs. This stays open.
+0.05 mW (336 fC a decision). Split by supply, 185 fC charges TAIL, the pair's channels and DI1 and
+DI2 up to the supply, 113 fC goes to the latch and 29 to 60 fC to the SR latch. Half the latch's
+share came from 0.3 um DI resets that took over 1 ns, so Mj held the latch's precharge against its
+pull-down through reset; 1 um resets clear DI in about 0.3 ns, and a wider comparator clock gate in
+clock_driver wins back the time they cost. That brings it to 0.075 mW (comparator bench, nominal,
+typical), decided in 1.156 ns at slow_cold, with the inter-channel offset sigma at 1.68 LSB
+(offset_mc, typical, seeds 1 to 30). A switch that stops the tail once the latch has decided, with
+a smaller pair and latch input devices to win back its delay, met 0.05 mW, but the smaller devices
+raised the channels' offsets so that the 2 LSB row passed or failed with the draws (1.72 and
+2.11 LSB on two draw sets), and with the offset-setting devices kept the tail switch took the
+decision at slow_cold to 1.200 ns. Twelve steps are in `runs/attempts/comparator_power.md`. This stays
+open.
+
+**Runs meant to be nominal carried mismatch.** `orgel.corner --seed 0` selects the mismatch
+libraries with seed 0, so a set of comparator, sampler and whole-ADC runs read as nominal were one
+mismatch draw, and a channel offset in it looked like hysteresis from a new SR latch. A plain run
+is nominal only without `--seed`; the figures in the docs come from such runs or from signoff.
 
 **The channel threshold is not at zero input.** It sits 0.15 to 0.24 LSB above zero, and the sampler
 alone holds TOPP about 150 uV above TOPN at zero input (typical). The comparator bench therefore
