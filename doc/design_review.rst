@@ -217,7 +217,8 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
      - ``comparator`` bench (one channel's real sampler_cdac holding the sample on floating top
        plates) and its own row ``comparator_decision`` at 4 corners; ``decision_near_ns`` is printed for
        the model.
-     - met at 4 corners, 0.418 ns (fast_cold) to 1.168 ns (slow_cold); near threshold 0.449 to 1.382 ns
+     - met at 4 corners, 0.416 ns (fast_cold) to 1.156 ns (slow_cold); near threshold 0.451 to 1.379 ns;
+       its power, 0.075 mW a channel against 0.05 mW, is open (``runs/attempts/comparator_power.md``)
    * - D2
      - CK's duty cycle is never measured, and at a 45 % high phase the DAC gets 0.715 ns against the
        0.736 ns it needs at slow_cold.
@@ -231,7 +232,7 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
        plates attenuate the signal to about 0.62.
      - More gain ahead of the latch at a smaller input capacitance, from D1's double-tail.
      - ``offset_sigma`` (locked, 30 draws at typical); ``offset_mc`` prints each channel's offset.
-     - met, 1.71 LSB (channel sigmas 1.42 and 0.89 LSB); channel 0 is above its 1.0 LSB budget
+     - met, 1.68 LSB (channel sigmas 1.39 and 0.88 LSB); channel 0 is above its 1.0 LSB budget
    * - D4
      - Benches that can pass falsely: a comparator bench on driven replicas of the top plates, an adc
        stimulus that need not cross the major carries, and a trim step blamed on the shared

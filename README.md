@@ -24,7 +24,7 @@ inside ngspice through d_cosim with Verilator, behind transistor inverters on ev
 
 ## Results
 
-Every figure below comes from one whole CI run on a clean clone (commit bf2f34a), simulated by
+Every figure below comes from one whole CI run on a clean clone (commit bc760c2), simulated by
 `signoff run` with the seeds that signoff assigns. "Extracted pair" means that delay_pair is its
 Magic extraction with parallel fingers merged and every other block is the schematic. Corners:
 typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold
@@ -32,26 +32,26 @@ typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V,
 
 | Row | Limit | Figure | Bench, corners, seeds | Netlist | State |
 |---|---|---|---|---|---|
-| Wide range span | >= 120 ps | 160.1 (fast_cold) to 284.7 ps (slow_cold) | delay_line, 4 corners | extracted pair | met |
-| Wide range monotonic | step >= 0 ps | smallest step 1.42 ps (typical) | delay_line, 4 corners | extracted pair | met |
-| Fine range smallest step | >= 0.25 ps | 0.403 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
-| Fine range largest step | <= 1.2 ps | 0.993 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
+| Wide range span | >= 120 ps | 159.7 (fast_cold) to 284.3 ps (slow_cold) | delay_line, 4 corners | extracted pair | met |
+| Wide range monotonic | step >= 0 ps | smallest step 1.81 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
+| Fine range smallest step | >= 0.25 ps | 0.408 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
+| Fine range largest step | <= 1.2 ps | 0.976 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
 | Fine range span | >= 25 ps | 27.8 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
 | Drawn pair wide span | >= 120 ps | 159.7 (fast_cold) to 286.1 ps (slow_cold) | delay_pair, 4 corners | extracted, Magic's own | met |
-| Insertion, wide code 63 (own row) | <= 1350 ps | 1070 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
+| Insertion, wide code 63 (own row) | <= 1350 ps | 1071 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
 | Insertion, fine code 0 (own row) | >= 300 ps | 330 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
 | CK duty cycle (own row) | 47 to 53 % | 49.33 to 49.46 % | delay_line, 4 corners | extracted pair | met |
 | Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma 14.7 ps | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
 | CK duty cycle under mismatch (own row) | 47 to 53 % | 48.32 to 50.47 % | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
 | Receiver start-up (own row) | <= 500 ns | 3.6 (typical) to 94.0 ns (slow_cold) | receiver_startup, 4 corners | schematic | met |
 | Linearity at typical | <= 2 LSB | 0.84 LSB | adc, typical | extracted pair | met |
-| Linearity at every corner | <= 2 LSB | 0.84 (typical), 0.99 (slow_cold), 1.46 (slow_hot), 0.95 LSB (fast_cold) | adc, 4 corners | extracted pair | met |
+| Linearity at every corner | <= 2 LSB | 0.84 (typical), 0.99 (slow_cold), 1.01 (slow_hot), 0.95 LSB (fast_cold) | adc, 4 corners | extracted pair | met |
 | Major carries crossed (own row) | 3 | 64, 128 and 192 at every corner | adc, 4 corners | extracted pair | met |
-| Power at typical | <= 1.5 mW | 0.81 mW (transistors; the logic's own power awaits the flow) | adc, typical | extracted pair | met |
-| Inter-channel offset sigma | <= 2 LSB | 1.71 LSB (channel sigmas 1.42 and 0.89 LSB) | offset_mc, typical, seeds 1 to 30 | schematic | met |
-| Comparator decision (own row) | <= 1.2 ns | 0.418 (fast_cold) to 1.168 ns (slow_cold) | comparator, 4 corners | schematic | met |
-| Comparator power (own row) | <= 0.05 mW a channel | 0.086 mW | comparator, typical | schematic | open |
-| DAC settling, 64 LSB to 0.25 LSB (own row) | <= 780 ps | 753 ps (slow_cold) | sampler_cdac, 4 corners | schematic | met |
+| Power at typical | <= 1.5 mW | 0.79 mW (transistors; the logic's own power awaits the flow) | adc, typical | extracted pair | met |
+| Inter-channel offset sigma | <= 2 LSB | 1.68 LSB (channel sigmas 1.39 and 0.88 LSB) | offset_mc, typical, seeds 1 to 30 | schematic | met |
+| Comparator decision (own row) | <= 1.2 ns | 0.416 (fast_cold) to 1.156 ns (slow_cold) | comparator, 4 corners | schematic | met |
+| Comparator power (own row) | <= 0.05 mW a channel | 0.075 mW | comparator, typical | schematic | open |
+| DAC settling, 64 LSB to 0.25 LSB (own row) | <= 780 ps | 758 ps (slow_cold) | sampler_cdac, 4 corners | schematic | met |
 | Offset trim step (own row) | 0.45 to 0.55 LSB | 0.494 to 0.500 LSB | sampler_cdac, 4 corners | schematic | met |
 | Model delay agreement | <= 1.5 ps | not built | model | | open |
 | SNDR at 24.4 MHz (model) | >= 46 dB | not built | model_mc | | open |
@@ -64,8 +64,10 @@ The drawn pair is 198 x 81 um, DRC clean and LVS matched, and its extraction add
 line's stage-2 node against the schematic's 4 fF estimate, so its spans sit 7 to 12 % below the
 schematic's. The comparator is a double-tail (a PMOS-input integrating stage ahead of an NMOS latch)
 after three StrongARM sizings missed speed or offset (`runs/attempts/comparator.md`). Its decision
-within 0.05 LSB of threshold takes 0.449 to 1.382 ns, which the model will carry. Its power is over
-the block budget and stays open.
+within 0.05 LSB of threshold takes 0.451 to 1.379 ns, which the model will carry. Its power, 0.075 mW
+a channel against 0.05 mW, stays open: twelve recorded steps (`runs/attempts/comparator_power.md`)
+show that a tail switch meets the budget only with a smaller pair and latch inputs, which the
+offset row cannot spare.
 
 Start-up is shown: the receiver starts from a 1 us supply ramp with the clock AC-coupled through
 20 pF and no shunt or precharge, at every corner. No block has a feedback amplifier, so no
@@ -74,7 +76,7 @@ stability row applies. Four crossings of the specification's ranges (ss at 1.32 
 each block's shortest bench, and every block met its rows there (doc/corners.md).
 
 `signoff/pending` lists what is open and why. Block budgets that are still missed (comparator power,
-channel 0's own offset of 1.42 LSB against 1.0, tracking time constant 65 ps at the slow corners
+channel 0's own offset of 1.39 LSB against 1.0, tracking time constant 65 ps at the slow corners
 against 60) are described in doc/failures.md.
 
 ## Set-up
@@ -118,16 +120,16 @@ with all 8 cores busy, so it stands for one core's CPU time under load.
 
 | Bench | What it simulates | CPU each run | Runs in CI |
 |---|---|---|---|
-| delay_line | receiver, extracted pair, both clock drivers, 256 codes in one transient | 5.6 to 6.6 min | 4 |
-| skew_mc | receiver, extracted pair, both clock drivers, 6.5 cycles | 13 to 22 s | 60 |
-| adc | the whole ADC with the extracted pair, 695 ns | 12.7 to 17.1 min | 4 |
-| offset_mc | both channels' front ends, 9 sample-and-compare runs | 49 to 100 s | 30 |
-| comparator | one channel's front end, threshold search and four decisions | 63 to 78 s | 4, and 4 for its fault |
-| receiver_startup | the receiver from a supply ramp, 1.5 us | 46 to 52 s | 4 |
-| sampler_cdac | one sampler with a comparator load, three runs | 20 to 26 s | 4 |
-| delay_pair | the extracted pair alone (Magic's netlist, unmerged) | 48 to 57 s | 4 |
+| delay_line | receiver, extracted pair, both clock drivers, 256 codes in one transient | 8.3 to 9.3 min | 4 |
+| skew_mc | receiver, extracted pair, both clock drivers, 6.5 cycles | 19 to 32 s | 60 |
+| adc | the whole ADC with the extracted pair, 695 ns | 16.5 to 21.3 min | 4 |
+| offset_mc | both channels' front ends, 9 sample-and-compare runs | 85 to 126 s | 30 |
+| comparator | one channel's front end, threshold search and four decisions | 86 to 99 s | 4, and 4 for its fault |
+| receiver_startup | the receiver from a supply ramp, 1.5 us | 49 to 62 s | 4 |
+| sampler_cdac | one sampler with a comparator load, three runs | 26 to 37 s | 4 |
+| delay_pair | the extracted pair alone (Magic's netlist, unmerged) | 65 to 82 s | 4 |
 | DRC, LVS, extraction of the pair | KLayout and Magic | 14 s | 1, and LVS for its fault |
 | logic_bench, logic_reset | Icarus | under 1 s | 1 each |
 
-One whole `.ci/run` on a clean clone took 24 minutes on 8 cores (154 CPU minutes). The four adc runs
+One whole `.ci/run` on a clean clone took 32 minutes on 8 cores (204 CPU minutes). The four adc runs
 set the wall time.
