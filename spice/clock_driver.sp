@@ -50,7 +50,7 @@ XMb3p PHI_B B2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u
 
 * CMPCK = NOT(CK) AND CMPEN as a NOR of CK and NOT CMPEN
 * CK falling to CMPCK counts against the comparator's 1.2 ns, so the NOR's PMOS are 3.2 um and the
-* inverter after it 1 um / 2 um; half those sizes cost 36 ps at slow_cold.
+* inverter after it 1 um / 2 um; 1.6 um PMOS and a 0.6 um / 1.2 um inverter cost 36 ps at slow_cold.
 XMe1n EB CMPEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMe1p EB CMPEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMg1n G CK VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
