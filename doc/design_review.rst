@@ -34,7 +34,7 @@ Serious
        locked corner parameter ``logic_delay``.
      - ``adc`` at every corner; the sampler bench prints the settling, held by the row
        ``dac_settling`` (at most 780 ps).
-     - linearity met at 4 corners; settling 753 ps at slow_cold
+     - linearity met at 4 corners; settling 758 ps at slow_cold
    * - R3
      - An ideal quantizer sampled at the CK edge shows up to 1.3 LSB of error that no fit removes.
      - The ideal quantizer takes the source voltage at each word's own PHI_S crossing, measured in the

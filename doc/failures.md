@@ -142,8 +142,8 @@ typical), decided in 1.156 ns at slow_cold, with the inter-channel offset sigma 
 a smaller pair and latch input devices to win back its delay, met 0.05 mW, but the smaller devices
 raised the channels' offsets so that the 2 LSB row passed or failed with the draws (1.72 and
 2.11 LSB on two draw sets), and with the offset-setting devices kept the tail switch took the
-decision at slow_cold to 1.200 ns. Twelve steps are in `runs/attempts/comparator_power.md`. This stays
-open.
+decision at slow_cold to 1.200 ns. Twelve steps are in `runs/attempts/comparator_power.md`. This
+stays open.
 
 **Runs meant to be nominal carried mismatch.** `orgel.corner --seed 0` selects the mismatch
 libraries with seed 0, so a set of comparator, sampler and whole-ADC runs read as nominal were one
