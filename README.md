@@ -131,5 +131,6 @@ with all 8 cores busy, so it stands for one core's CPU time under load.
 | DRC, LVS, extraction of the pair | KLayout and Magic | 14 s | 1, and LVS for its fault |
 | logic_bench, logic_reset | Icarus | under 1 s | 1 each |
 
-One whole `.ci/run` on a clean clone took 32 minutes on 8 cores (204 CPU minutes). The four adc runs
-set the wall time.
+One whole `.ci/run` on a clean clone took 32 minutes on 8 cores (204 CPU minutes; commit bc760c2), and
+30 minutes (200 CPU minutes) on commit 671ddc6, which gave the same figures. The four adc runs set
+the wall time.
