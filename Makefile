@@ -8,7 +8,7 @@ SEED ?= 7
 CORNERS := typical slow_cold slow_hot fast_cold
 OTHER_CORNERS := slow_cold slow_hot fast_cold
 
-.PHONY: all venv rtl tables run typical corners mc test signoff extracted layout crossings clean
+.PHONY: all venv rtl tables run typical corners mc test signoff extracted layout crossings calibrate datasheet clean
 
 all: rtl
 
@@ -90,5 +90,26 @@ crossings: extracted rtl
 	    cd $$folder && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1; \
 	    status=$$?; echo "$$0 $$1 exit $$status"; grep -E "^[a-z_0-9]+ = " run.log; exit $$status'
 
+# the model with skew calibration on one mismatch draw: make calibrate RANGE=wide FIN=24.4e6 [CORNER=..] [SEED=..]
+# Seed 15 gave the largest clock-path skew of skew_mc's 60 draws at slow_cold.
+RANGE ?= wide
+FIN ?= 24.4e6
+CALIBRATE_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),slow_cold)
+CALIBRATE_SEED := $(if $(filter command line environment,$(origin SEED)),$(SEED),15)
+CALIBRATE_RUN := build/calibrate/$(CALIBRATE_CORNER)_seed$(CALIBRATE_SEED)
+
+calibrate: $(CALIBRATE_RUN)/parameters.json
+	$(PYTHON) -m orgel.calibrate $< --range $(RANGE) --fin $(FIN)
+
+# the draw's block runs, both ranges, kept for the other RANGE
+$(CALIBRATE_RUN)/parameters.json: orgel/parameters.py $(wildcard benches/model_*.sp) $(wildcard spice/*.sp) \
+        layout/delay_pair.py | extracted
+	$(PYTHON) -m orgel.parameters draw --corner $(CALIBRATE_CORNER) --seed $(CALIBRATE_SEED) --ranges wide,fine \
+	    --folder $(CALIBRATE_RUN) --out $@
+
+# doc/datasheet.md and its plots from the last sign-off run and the model
+datasheet: $(VENV)
+	$(PYTHON) -m orgel.datasheet
+
 clean:
-	rm -rf build/run build/tables build/signoff
+	rm -rf build/run build/tables build/signoff build/calibrate

@@ -82,7 +82,9 @@ option noopiter
 stop when time > 2.7n when vdd#branch > -3e-5
 
 let lsb = 0.5 / 256
-let steps = 9
+* Six halvings of +-8 LSB leave each offset within 0.125 LSB. That adds about 0.1 LSB rms to each
+* difference, which moves a sigma near 1.7 LSB by under 0.01 LSB, and saves a third of the run.
+let steps = 6
 set lo0 = -8
 set hi0 = 8
 set lo1 = -8

@@ -3,6 +3,8 @@
 // channel 0. Each channel tracks in cycles 0 to 2, takes one SAR decision at each rising edge from
 // cycle 4 to cycle 11 and then hands its code to D, which VALID marks for the next three cycles.
 // After reset a channel stays idle until it reaches its own cycle 0, so the first word is channel 0.
+// The comparator decisions arrive late in the cycle, so the registers that take them are enabled
+// by the groups already decided and see CMP through as little logic as possible.
 
 module conversion_control (
     input  logic       CK,
@@ -53,6 +55,7 @@ module conversion_control (
     logic [1:0]      cmpen;
     logic [1:0]      load;
     logic [1:0]      window;
+    logic            loaded;
     logic [1:0][6:0] up;
     logic [1:0][6:0] dn;
 
@@ -63,14 +66,18 @@ module conversion_control (
 
         logic [3:0] current;
         logic [3:0] next;
-        logic [2:0] group;
         logic       armed;
-        logic       loaded;
+        logic [6:0] decided;
+
+        // Synthesis keeps these nets, so that each group register gets CMP through one small
+        // mux next to its D pin instead of deep inside the enable logic.
+        (* keep *) logic [6:0] take;
+        (* keep *) logic [6:0] up_held;
+        (* keep *) logic [6:0] dn_held;
 
         // this channel's cycle now and after the coming edge
         assign current = (cycle >= 4'd12 - SHIFT) ? cycle - (4'd12 - SHIFT) : cycle + SHIFT;
         assign next    = (current == LAST) ? 4'd0 : current + 4'd1;
-        assign group   = 3'(4'd10 - next);
 
         // Channel 0 is armed by reset because reset holds it in its cycle 0, tracking.
         // Channel 1 is armed only on entering its own cycle 0, so it never converts a
@@ -93,27 +100,41 @@ module conversion_control (
         // SAR decisions
         // The edge into cycle n (4 to 10) stores the comparison of cycle n - 1 in group 10 - n,
         // so the sign goes to group 6 and the last comparison, taken at the edge into cycle 11,
-        // goes straight to D.
+        // goes straight to D. A group is taken in the cycle after the group above it was
+        // decided, and the sign group in cycle 3, the first with CMPEN high.
+        assign decided = up[k] | dn[k];
+        assign take    = {cmpen[k] && !decided[6], decided[6:1] & ~decided[5:0]};
+
+        // load clears the groups at the edge into cycle 11. A channel that is not armed never
+        // sets a group, so it needs no clear of its own.
+        assign up_held = load[k] ? '0 : up[k];
+        assign dn_held = load[k] ? '0 : dn[k];
+
         always_ff @(posedge CK or negedge reset_n) begin
             if (!reset_n) begin
                 up[k] <= '0;
                 dn[k] <= '0;
-            end else if (next == LAST) begin
-                up[k] <= '0;
-                dn[k] <= '0;
-            end else if (armed && next >= 4'd4 && next <= 4'd10) begin
-                up[k][group] <= cmp[k];
-                dn[k][group] <= !cmp[k];
+            end else begin
+                up[k] <= (take & {7{cmp[k]}}) | (~take & up_held);
+                dn[k] <= (take & {7{!cmp[k]}}) | (~take & dn_held);
             end
         end
 
-        assign load[k]   = armed && next == LAST;
-        assign window[k] = loaded && next <= 4'd2;
-
+        // load is registered at the edge into cycle 10 for the edge into cycle 11, so it reaches
+        // the group registers straight from a flip-flop.
         always_ff @(posedge CK or negedge reset_n) begin
-            if (!reset_n)     loaded <= 1'b0;
-            else if (load[k]) loaded <= 1'b1;
+            if (!reset_n) load[k] <= 1'b0;
+            else          load[k] <= armed && next == LAST - 4'd1;
         end
+
+        assign window[k] = loaded && next <= 4'd2;
+    end
+
+    // Channel 0 always delivers the first word, and channel 1 reaches its first window six
+    // cycles after that word, so one flag set by channel 0 serves both windows.
+    always_ff @(posedge CK or negedge reset_n) begin
+        if (!reset_n)     loaded <= 1'b0;
+        else if (load[0]) loaded <= 1'b1;
     end
 
     // code output

@@ -6,8 +6,11 @@
 
 * input inverters
 * Wn 0.3 um / Wp 0.6 um at L 0.13 um load each driving net like one small gate (about 1 fF).
-Xni_ck ck_b CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xpi_ck ck_b CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* CK is the exception: the routed logic's clock root is a buf_16, about 17 fF of input, behind about
+* 10 fF of wire from the port, so its inverter is sized to that pin and the wire sits on CK.
+Xni_ck ck_b CK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u
+Xpi_ck ck_b CK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.52p ad=2.12p ps=9.52u pd=14.12u
+Cw_ck_root CK VSS 10f
 Xni_rst_n rst_n_b RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpi_rst_n rst_n_b RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xni_cmp0 cmp0_b CMP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

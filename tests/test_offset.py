@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "offset_mc.sp"
 STUB = ROOT / "tests" / "cases" / "offset_stub.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+# six halvings of +-8 LSB leave each offset within 0.125 LSB
+RESOLUTION = 0.125
 
 
 def control_block(deck):
@@ -39,23 +41,23 @@ def run(threshold0, threshold1, folder, track=1.2, fire=1.2, high=1.2, drift=1e1
 
 def test_known_offsets(tmp_path):
     figures, _ = run(2.3, -1.1, tmp_path)
-    assert figures["offset0_lsb"] == pytest.approx(2.3, abs=0.04)
-    assert figures["offset1_lsb"] == pytest.approx(-1.1, abs=0.04)
-    assert figures["difference_lsb"] == pytest.approx(-3.4, abs=0.06)
+    assert figures["offset0_lsb"] == pytest.approx(2.3, abs=RESOLUTION)
+    assert figures["offset1_lsb"] == pytest.approx(-1.1, abs=RESOLUTION)
+    assert figures["difference_lsb"] == pytest.approx(-3.4, abs=2 * RESOLUTION)
     assert figures["repeat_ok"] == 1
 
 
 def test_channels_in_the_other_order(tmp_path):
     figures, _ = run(-1.1, 2.3, tmp_path)
-    assert figures["offset0_lsb"] == pytest.approx(-1.1, abs=0.04)
-    assert figures["offset1_lsb"] == pytest.approx(2.3, abs=0.04)
-    assert figures["difference_lsb"] == pytest.approx(3.4, abs=0.06)
+    assert figures["offset0_lsb"] == pytest.approx(-1.1, abs=RESOLUTION)
+    assert figures["offset1_lsb"] == pytest.approx(2.3, abs=RESOLUTION)
+    assert figures["difference_lsb"] == pytest.approx(3.4, abs=2 * RESOLUTION)
 
 
 def test_small_offsets_keep_their_sign(tmp_path):
     figures, _ = run(-0.2, 0.1, tmp_path)
-    assert figures["offset0_lsb"] == pytest.approx(-0.2, abs=0.04)
-    assert figures["offset1_lsb"] == pytest.approx(0.1, abs=0.04)
+    assert figures["offset0_lsb"] == pytest.approx(-0.2, abs=RESOLUTION) and figures["offset0_lsb"] < 0
+    assert figures["offset1_lsb"] == pytest.approx(0.1, abs=RESOLUTION) and figures["offset1_lsb"] > 0
 
 
 def test_offset_outside_the_range_prints_no_figures(tmp_path):

@@ -245,3 +245,49 @@ sized for the quiet machine. The adc bench now runs in about half the time (abov
 delay_line, skew_mc and offset_mc benches were reworked for a fraction of their former CPU time
 (below). One whole run on a clean clone now takes 30 minutes and 195 CPU minutes on 8 cores, which
 leaves room for a machine twice as slow.
+
+## Model and calibration
+
+**The wide range bowed away from its bit weights.** A least-squares sum of six bit weights missed the
+extracted wide range by 4.1 ps at typical, against the 1.5 ps model agreement row. Each stage slows
+less for every added femtofarad as its load grows, so the error is a smooth bow over the codes. The
+fit now carries (code/63)^2 and (code/63)^3 terms beside the weights, which leaves 0.77 ps at typical
+and 0.63 ps at slow_cold on the first sweeps.
+
+**The skew cost read zero skew as -1.2 ps.** The first cost used only the 4095 neighbour pairs inside
+a block. For a coherent record the sine's own products then do not cancel, and the loop toggled
+between codes 32 and 33 at zero skew. The pairs now wrap around the block, which is exact for a
+coherent record, and zero skew reads -0.07 +- 0.47 ps a block over 20 seeds.
+
+**Line sweeps one code a cycle lost part of a step.** With codes changed 0.3 ns after the rising edge,
+the wide bit-0 weight came out 3.0 ps against 4.5 ps settled at slow_cold. A coarse control line that
+turns its bank off rises through a weak PMOS and needs more than 2 ns. Codes that turn a bank off are
+now held for two cycles, and every code change sits 1.25 ns after CK falls, away from the measured
+edge. A longer clock period is no way out, because the delay depends on the period through the
+control lines' recovery from each edge (29 ps more at wide code 63 with a 5 ns period).
+
+**A draw's skew came out a third of skew_mc's.** The first clock deck drove CK from an inverter in
+place of the receiver and gave -10.6 ps for seed 15 against skew_mc's -30.1 ps. Mismatch is drawn in
+instance order, so the same seed drew other devices. The deck keeps skew_mc's receiver and instance
+order, and seeds 15 and 3 now give -30.2 and -27.45 ps (skew_mc -30.1 and -27.3).
+
+**Moving RANGE on a measured edge.** RANGE falling exactly at a measured CK edge gave 703.7 ps at code
+63 against 685.0 ps when it falls 1.25 ns later. Range and code changes stay off the measured edges.
+
+## Logic flow
+
+**The stock flow missed setup by 0.19 ns.** A two-level buf_4 clock tree (0.43 ns at the slow corner),
+output buffers (0.12 ns) and CMP four gates deep left no room for CMP0 and CMP1 arriving 2.967 ns after
+the rising edge. The ports are left unbuffered, and each SAR group register now takes CMP through one
+gate, enabled by the groups already decided.
+
+**Registered one-hot enables needed 67 registers.** A root and eight leaves of fanout 8 clock at most
+64 registers, so the tree's root got a fanout of 16. The enables are now derived from the decided
+groups, which adds no register.
+
+**Synthesis buried CMP behind the enables.** Without a keep attribute, ABC put CMP three gates deep
+behind two buffers and the path missed by 0.16 ns. The steering nets carry keep, which leaves CMP one
+AND-OR gate from each group register.
+
+**A buf_8 clock root left the outputs 0.01 ns short.** The flow has no variable for the root buffer,
+so the SDC set-up before CTS sets a buf_16 root.
