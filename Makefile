@@ -61,7 +61,9 @@ test: $(VENV) rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: extracted rtl
-	PATH=$(abspath build/venv/bin):$$PATH signoff run $(CONFIG)
+	status=0; for config in signoff/delay_pair.toml $(CONFIG); do \
+	    PATH=$(abspath build/venv/bin):$$PATH signoff run $$config || status=1; \
+	done; exit $$status
 
 # the drawn pair: GDS, Magic extraction and its merged netlist, which the ADC's benches simulate
 EXTRACTED := build/extracted/delay_pair_merged.spice

@@ -175,10 +175,10 @@ Ro1_0 so1_0 ofs1_0 1k
 .endif
 
 .save v(half) v(ck) v(cmp0) v(xch0.topp) v(xch0.topn) v(xch0.phi_s) v(xch0.phi_b) v(xch0.cmpck)
-+ v(xch0.xcomparator.di1) v(xch0.xcomparator.di2)
++ v(xch0.xcomparator.di1) v(xch0.xcomparator.di2) v(xch0.xcomparator.set) v(xch0.xcomparator.rst)
 .if (channels == 2)
 .save v(cmp1) v(xch1.topp) v(xch1.topn) v(xch1.phi_s) v(xch1.phi_b) v(xch1.cmpck)
-+ v(xch1.xcomparator.di1) v(xch1.xcomparator.di2)
++ v(xch1.xcomparator.di1) v(xch1.xcomparator.di2) v(xch1.xcomparator.set) v(xch1.xcomparator.rst)
 .endif
 .tran 20p {tstop} 0 200p
 
@@ -251,6 +251,7 @@ end
 foreach ch $channels
   wrdata model_channel{$ch}.txt v(half) v(ck) v(cmp{$ch}) v(xch{$ch}.topp) v(xch{$ch}.topn)
   + v(xch{$ch}.phi_s) v(xch{$ch}.phi_b) v(xch{$ch}.cmpck) v(xch{$ch}.xcomparator.di1) v(xch{$ch}.xcomparator.di2)
+  + v(xch{$ch}.xcomparator.set) v(xch{$ch}.xcomparator.rst)
 end
 .endc
 .end

@@ -214,7 +214,7 @@ def low_phase(time, clock, level):
 
 # channels
 
-CHANNEL_COLUMNS = ("half", "ck", "cmp", "topp", "topn", "phis", "phib", "cmpck", "di1", "di2")
+CHANNEL_COLUMNS = ("half", "ck", "cmp", "topp", "topn", "phis", "phib", "cmpck", "di1", "di2", "set", "rst")
 
 
 def convert(path):
@@ -270,16 +270,20 @@ def convert(path):
     offset = float((threshold - held[0]) / gain)
     bracket = float((points[index][0] - points[index - 1][0]) / gain)
 
-    # decision times: CK falling to CMP crossing half supply, for every decision that flipped CMP
+    # decision times: CK falling to SET or RST rising, the latch's own decision, which every
+    # decision makes, and the SR latch's delay to CMP from the decisions that flipped CMP
     falls = crossings(time, waves["ck"], half, -1)
     flips = crossings(time, waves["cmp"], half, 0)
-    decisions = []
+    fired = crossings(time, np.maximum(waves["set"], waves["rst"]), half, 1)
+    decisions, latch = [], []
     for k in range(DECISIONS):
         moment = CHANNEL_FIRST + k * PERIOD
         fall = first(falls, moment - 0.2e-9, moment + 0.3e-9, f"CK fall of decision {k + 1}")
-        inside = flips[(flips > fall) & (flips < fall + PERIOD / 2)]
+        resolved = first(fired, fall, fall + PERIOD / 2, f"SET or RST of decision {k + 1}")
+        decisions.append((float(abs(held[k] - threshold) / gain), float(resolved - fall)))
+        inside = flips[(flips > resolved) & (flips < fall + PERIOD / 2)]
         if len(inside):
-            decisions.append((float(abs(held[k] - threshold) / gain), float(inside[0] - fall)))
+            latch.append(float(inside[0] - resolved))
 
     # integration time of the first stage for the decision nearest threshold: comparator clock
     # rising to the mean of DI1 and DI2 at 0.4 of the supply
@@ -291,6 +295,7 @@ def convert(path):
     return {
         "gain": gain, "offset_lsb": offset, "bracket_lsb": bracket, "weights_lsb": weights,
         "trim_step_lsb": trim_step, "integration_s": reached - rise, "decisions": decisions,
+        "latch_s": latch,
     }
 
 
@@ -328,44 +333,34 @@ def jitter_from(text, name):
     return 1e12 * math.sqrt(total)
 
 
-DECISION_SIZES = (0.05, 0.5, 2.0)
-
-
-def decision_run(setting, guess, span, halvings):
-    """Channel 0's single-shot threshold near guess and its slower decision time at each size."""
-    text, _ = simulate("model_decision.sp", setting, {"guess": f"{guess:.4f}", "span": span, "halvings": halvings})
-    threshold = printed(text, "threshold_lsb")
-    worst = {}
-    for offset, value in re.findall(r"^decision (\S+) = (\S+)", text, re.M):
-        size = abs(float(offset))
-        worst[size] = max(worst.get(size, 0.0), float(value))
-    if sorted(worst) != list(DECISION_SIZES) or len(re.findall(r"^decision ", text, re.M)) != 2 * len(DECISION_SIZES):
-        raise ParameterError("model_decision: the six cases did not all report")
-    return threshold, {"input_lsb": list(DECISION_SIZES), "time_ns": [worst[size] for size in DECISION_SIZES]}
-
-
 FIT_SIZES = (0.05, 0.2, 0.5, 2.0)
 DECISION_FIT_LSB = 8.0
 
 
 def decision_curve(conversions):
-    """t = t0 - tau ln|x| fitted to the decisions that flipped CMP, at the sizes the model reads.
+    """t = t0 - tau ln|x| fitted to every decision of the conversions, at the sizes the model reads.
 
-    Only decisions within 8 LSB of threshold enter, where the latch regenerates from a small
-    imbalance. The conversions fire the comparator every cycle, as the converter does, so no
-    single-shot run from an operating point is needed.
+    A decision's time is CK falling to SET or RST rising plus the SR latch's delay to CMP, the
+    median over the decisions that flipped CMP. Only decisions within 8 LSB of threshold enter,
+    where the latch regenerates from a small imbalance. The conversions fire the comparator every
+    cycle, as the converter does, so no single decision from an operating point is needed.
     """
-    points = [point for conversion in conversions for point in conversion["decisions"] if point[0] <= DECISION_FIT_LSB]
+    latch = [delay for conversion in conversions for delay in conversion["latch_s"]]
+    if not latch:
+        raise ParameterError("no decision flipped CMP, so the SR latch's delay is unknown")
+    points = [(x, t + float(np.median(latch))) for conversion in conversions for x, t in conversion["decisions"]
+              if x <= DECISION_FIT_LSB]
     inputs = np.array([x for x, _ in points])
-    if len(points) < 2 or inputs.max() < 2 * inputs.min():
-        raise ParameterError(f"{len(points)} timed decisions within {DECISION_FIT_LSB:g} LSB do not span a factor of 2")
+    if len(points) < 3 or inputs.max() < 2 * inputs.min():
+        raise ParameterError(f"{len(points)} decisions within {DECISION_FIT_LSB:g} LSB do not span a factor of 2")
     times = np.array([t for _, t in points]) * 1e9
     slope, intercept = np.polyfit(np.log(inputs), times, 1)
     if not slope < 0:
         raise ParameterError(f"decision times do not fall as the input grows (slope {slope:.4f} ns)")
     return {"input_lsb": list(FIT_SIZES),
             "time_ns": [float(intercept + slope * math.log(size)) for size in FIT_SIZES],
-            "measured": [[float(x), float(t)] for x, t in zip(inputs, times)]}
+            "measured": [[float(x), float(t)] for x, t in zip(inputs, times)],
+            "latch_ns": float(np.median(latch)) * 1e9}
 
 
 def channel_figures(conversion, tau, sampled, density):
@@ -390,35 +385,25 @@ def capture_ns(low_s):
 
 # modes
 
-def decision_window(conversion):
-    """Search window about a conversion's threshold: its bracket and 0.1 LSB more, halved to 0.025 LSB or less."""
-    span = conversion["bracket_lsb"] / 2 + 0.1
-    halvings = max(3, math.ceil(math.log2(2 * span / 0.025)))
-    return conversion["offset_lsb"], round(span, 4), halvings
-
-
 def corner_mode(setting):
     lines, skew = lines_corner(setting)
     tau, sampled, density = noise_run(setting)
     conversion = channels_run(setting, 1)[0]
-    threshold, decision = decision_run(setting, *decision_window(conversion))
     jitter, low = jitter_run(setting)
     channel = channel_figures(conversion, tau, sampled, density)
-    channel["offset_lsb"] = threshold
     return {
         "lines": lines,
         "skew_ps": skew,
         "channels": [channel, dict(channel)],
-        "decision": decision,
+        "decision": decision_curve([conversion]),
         "jitter_ps": jitter,
         "ck_low_s": low,
         "notes": [
             "nominal: both channels and both clock drivers are the same schematic, so channel 0 was "
             "measured and copied to channel 1, and skew_ps is the line skew at code 32",
-            "offset_lsb is the threshold found in single decisions, each from its own operating point; "
-            f"a conversion from zero input puts it at {conversion['offset_lsb']:.2f} LSB, within "
-            f"+-{conversion['bracket_lsb'] / 2:.2f} LSB",
-            "the decision curve comes from single decisions with the latch preset on the opposite side",
+            f"the offset comes from a conversion of zero input, within +-{conversion['bracket_lsb'] / 2:.2f} LSB",
+            "the decision curve is fitted to every decision of the conversion: the latch's own time plus "
+            "the SR latch's delay to CMP from the decisions that flipped it",
         ],
     }
 
@@ -439,7 +424,8 @@ def draw_mode(setting, ranges):
             "each within half its bracket: "
             + ", ".join(f"{c['offset_lsb']:.2f} +- {c['bracket_lsb'] / 2:.2f} LSB" for c in conversions),
             "weights and trim steps are top-plate steps over the top plates' response to a 16 LSB input",
-            "the decision curve is fitted to both conversions' own decisions that flipped CMP",
+            "the decision curve is fitted to every decision of both conversions: the latch's own time plus "
+            "the SR latch's delay to CMP from the decisions that flipped it",
             "tau_ps and noise_lsb come from .ac and .noise of one sampler and comparator at this seed, "
             "shared by both channels",
         ],

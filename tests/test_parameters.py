@@ -24,11 +24,45 @@ def test_draw_codes_turn_banks_off_only_on_held_steps():
         assert following - cycle == (2 if cleared else 1), (before, after)
 
 
-def test_decision_window_reaches_a_fortieth_of_an_lsb():
-    guess, span, halvings = parameters.decision_window({"offset_lsb": -1.3, "bracket_lsb": 0.5})
-    assert guess == -1.3
-    assert span >= 0.25 + 0.1 - 1e-9
-    assert 2 * span / 2 ** halvings <= 0.025
+def conversion(points, latch=(0.1e-9,)):
+    """A conversion's decisions as (input in LSB, time in s) on t = 1.0 ns - 0.1 ns ln|x|, less a 0.1 ns latch."""
+    return {"decisions": [(x, (1.0 - 0.1 * math.log(x)) * 1e-9 - 0.1e-9) for x in points], "latch_s": list(latch)}
+
+
+def test_decision_curve_known_answer():
+    curve = parameters.decision_curve([conversion([0.25, 3.7, 1.75, 0.75, 0.25])])
+    expected = [1.0 - 0.1 * math.log(size) for size in parameters.FIT_SIZES]
+    assert curve["time_ns"] == pytest.approx(expected, abs=1e-9)
+    assert curve["latch_ns"] == pytest.approx(0.1)
+
+
+def test_decision_curve_either_channel_order():
+    first = conversion([0.25, 3.7, 1.75])
+    second = conversion([0.5, 2.5, 6.0], latch=(0.1e-9, 0.1e-9))
+    assert parameters.decision_curve([first, second])["time_ns"] == \
+        pytest.approx(parameters.decision_curve([second, first])["time_ns"])
+
+
+def test_decision_curve_leaves_out_large_inputs():
+    points = conversion([0.25, 3.7, 1.75])
+    points["decisions"].append((40.0, 5e-9))
+    assert parameters.decision_curve([points])["time_ns"][0] == pytest.approx(1.0 - 0.1 * math.log(0.05))
+
+
+def test_decision_curve_refuses_missing_flips_and_narrow_or_rising_inputs():
+    with pytest.raises(parameters.ParameterError, match="flipped"):
+        parameters.decision_curve([conversion([0.25, 3.7, 1.75], latch=())])
+    with pytest.raises(parameters.ParameterError, match="factor of 2"):
+        parameters.decision_curve([conversion([0.25, 0.3, 0.26])])
+    rising = {"decisions": [(0.25, 0.5e-9), (1.0, 0.7e-9), (4.0, 0.9e-9)], "latch_s": [0.1e-9]}
+    with pytest.raises(parameters.ParameterError, match="do not fall"):
+        parameters.decision_curve([rising])
+
+
+def test_capture_follows_the_low_phase():
+    assert parameters.capture_ns(1.6e-9) == pytest.approx(1.6 - (0.47 * 3.333 - 1.2))
+    with pytest.raises(parameters.ParameterError):
+        parameters.capture_ns(1.0e-9)
 
 
 def test_substitute_refuses_a_missing_parameter():

@@ -20,7 +20,10 @@ rppd and cap_cmim devices. The two delay lines form `delay_pair`, which is drawn
 (`layout/delay_pair.py`, picture in `layout/delay_pair.png`), signed off on its own in
 `signoff/delay_pair.toml`, and simulated from its extraction in every bench that holds it. The
 other blocks are still schematics with estimated wire loads. The conversion logic in `rtl/` runs
-inside ngspice through d_cosim with Verilator, behind transistor inverters on every pin.
+inside ngspice through d_cosim with Verilator, behind transistor inverters on every pin, and goes
+through the kit's stock OpenROAD flow (`flow/`). A Python model of both channels (`orgel/model.py`)
+takes its parameters from short transistor runs and carries the skew calibration and the SNDR rows,
+which need records far longer than a transistor run.
 
 ## Results
 
@@ -79,6 +82,61 @@ each block's shortest bench, and every block met its rows there (doc/corners.md)
 channel 0's own offset of 1.39 LSB against 1.0, tracking time constant 65 ps at the slow corners
 against 60) are described in doc/failures.md.
 
+## Model and calibration
+
+The SNDR rows need records far longer than a transistor run, so they are held on a Python model of
+the two channels (`orgel/model.py`). Each channel samples a sine at its own instant through a single
+pole, adds its offset less its trim and Gaussian input noise, and converts with an 8-bit SAR
+quantizer that has the channel's own DAC weights and clips at both ends. A decision whose residue is
+too small for the comparator to reach CMP before the logic captures it keeps the previous bit, as
+the SR latch does. Channel 1's instant follows line 1, which the model fits as six bit weights plus
+a bow in (code/63)^2 and (code/63)^3.
+
+Every parameter comes from short transistor runs of the same corner or draw (`orgel/parameters.py`,
+decks `benches/model_*.sp`), through signoff's netlist when signoff runs them:
+
+| Parameter | Deck | model bench (each corner, nominal) | model_mc (each draw, slow_cold) |
+|---|---|---|---|
+| Delay against code | model_lines: the extracted pair alone | every code of both ranges, both lines | line 1 at 9 wide codes (model_clock) |
+| Skew at code 32 | model_clock: receiver, extracted pair, clock drivers | line skew from the sweep | PHI_S skew |
+| Offset, DAC weights, gain, trim step | model_channel: a conversion of zero input, then DAC moves and a 16 LSB sample | channel 0, copied to channel 1 | both channels |
+| Decision time against input | model_channel: every decision of the conversion, SET or RST plus the SR latch's delay | channel 0 | both channels |
+| Tracking time constant, kT/C and comparator noise | model_noise: .ac and .noise | yes | yes |
+| Sampling-edge jitter, CK low phase | .noise stage by stage along the edge | model_jitter | model_clock |
+
+Noise and jitter are estimates from .noise, because ngspice has no periodic noise analysis, and the
+parameter files and the model's output say so. The logic captures CMP 0.367 ns before CK rises, the
+margin that the flow's input delay on CMP0 and CMP1 holds it to, so the capture instant is the run's
+own CK low phase less 0.367 ns.
+
+The calibration (`orgel/calibration.py`) is product code that works on the output words. It first
+sets each channel's offset trim with the input at zero (the trim code whose mean is nearest
+mid-scale), then subtracts each channel's mean and forms e = E[y0[k]y1[k-1]] - E[y1[k-1]y0[k-1]]
+over 4096-sample blocks, the correlation cost of "Timing Skew Calibration for Time Interleaved
+Analog to Digital Converters", Section 2.2.2. It moves channel 1's delay by d[n+1] = d[n] - mu e[n]
+(Section 3.7), keeps d unrounded and applies d rounded and clamped to 0..63. The cost is divided by
+the block's power, and mu comes from the line's mean step, so each block removes about a third of
+the remaining skew at any input frequency. It refuses an input at exactly fs/2, a garbled record and
+a record whose implied skew exceeds the wide span, such as one paired a sample off. The model's
+input is moved to the nearest odd bin of an 8192-sample record, 24.3958 MHz for 24.4 MHz.
+
+## Logic flow
+
+`flow/logic_flow.sh` runs the kit's stock OpenROAD flow on `rtl/conversion_control.sv` with
+sg13g2_stdcell at 300 MHz, then times the routed design in OpenSTA with the slow and the fast
+Liberty loaded one at a time and a 5 % derate, counts routing DRC, antenna and unrouted nets, and
+reads its power at the typical Liberty with the activity of a gate-level Icarus run of the adc
+bench's stimulus. Its constraints hold every output within logic_delay (0.70 ns at the slow corner)
+of CK, and give CMP0 and CMP1 an input delay of the CK high phase at 53 % duty plus the comparator
+row's 1.2 ns (2.967 ns). To close that input delay each SAR group register takes CMP through one
+gate, the ports are left unbuffered and the clock tree's root is a buf_16. The leaves of the tree
+are cut to buf_4 after CTS, which halved the tree's power.
+
+The routed logic takes 1.32 mW at the adc bench's activity, against a budget of 0.50 mW, because
+each of its 52 registers draws about 19 uW of clock-pin power at 300 MHz. Clock gates cannot stop
+the registers that drive outputs without breaking logic_delay, so the whole IP misses its 1.5 mW
+goal (eleven steps in `runs/attempts/logic_power.md`).
+
 ## Set-up
 
 On a fresh machine of this project's kind (ngspice, Verilator, Icarus, KLayout, Magic, the IHP
@@ -92,6 +150,13 @@ best-fit gain and offset, and the carries that the words crossed. Other targets 
 (gm/ID and inverter-delay tables in `tables/`), `make corners`, `make mc SEED=7`, `make rtl` and
 `make signoff`. A single bench runs at one corner with `make run BENCH=delay_line CORNER=slow_cold`,
 or through sign-off with `signoff sim signoff/orgel_skew.toml delay_line --corner slow_cold`.
+
+`make calibrate RANGE=wide FIN=24.4e6` runs one mismatch draw's parameter runs (by default
+slow_cold and seed 15, the draw with the largest skew of skew_mc's 60, -30.1 ps at wide code 32) and
+the calibration on the model, and prints each block's code, the SNDR before and after and the
+residual skew. CORNER and SEED choose another draw, and RANGE=fine repeats it in the fine range on
+the same runs. `make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off run
+in `build/signoff` and the model, so it needs `make signoff` first.
 
 The drawn pair is rebuilt by every simulating target. `make extracted` draws the GDS, extracts it
 with `signoff extract` and merges each device's fingers into one instance with m

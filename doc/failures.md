@@ -271,6 +271,31 @@ place of the receiver and gave -10.6 ps for seed 15 against skew_mc's -30.1 ps. 
 instance order, so the same seed drew other devices. The deck keeps skew_mc's receiver and instance
 order, and seeds 15 and 3 now give -30.2 and -27.45 ps (skew_mc -30.1 and -27.3).
 
+**Draw offsets came out 2 LSB high.** The first channel run converted a 120.5 LSB input with the top
+bits forced and took the offset through the input-referred gain, which a large input reads about 1 %
+high. That error scaled into the offset (2.08 LSB against a single-decision threshold of 0.13 LSB at
+slow_cold). The threshold is now found at zero input, and the gain comes from two samples, 0 and
+16 LSB, under the same idle DAC. Seeds 3 and 15 then agree with offset_mc within half a bracket.
+
+**Readings before the top plates had settled.** At the slow corners the CM switches ring for about
+1.8 ns after a move, and the gain came out at 0.078 LSB a LSB when it was read too early. Every move
+now waits 1.5 ns, and a reading whose top plates still move by more than 0.02 LSB in its last 150 ps
+fails the run. Looser tolerances (reltol 2e-4 and 3e-4) broke that check, so the channel run keeps
+the sign-off tolerances.
+
+**Single decisions cost too much for every draw.** A threshold search and six single decisions took
+about 40 s of each 150 s draw, and 60 draws would have broken the CI budget. A draw now fits its
+decision curve to the decisions of its own conversions that flipped CMP, and the corner run keeps
+the single decisions with the latch preset on the other side. On four draws the conversion fit came
+out 0 to 0.12 ns faster at 0.05 LSB than the single decisions, because the comparator fires every
+cycle there instead of from an operating point.
+
+**The capture instant took the duty cycle's limit.** The first parameter runs put the logic's
+capture at a 47 % low phase, 1.196 ns after CK falls at slow_cold, which made every residue under
+0.27 LSB a late decision and cost 2 dB of model SNDR. The receiver's CK is low for 49.9 to 50.7 % of
+the cycle in the parameter runs. The capture is now this corner's or draw's own low phase less the
+0.367 ns that the flow's CMP constraint holds the logic to.
+
 **Moving RANGE on a measured edge.** RANGE falling exactly at a measured CK edge gave 703.7 ps at code
 63 against 685.0 ps when it falls 1.25 ns later. Range and code changes stay off the measured edges.
 
@@ -291,3 +316,19 @@ AND-OR gate from each group register.
 
 **A buf_8 clock root left the outputs 0.01 ns short.** The flow has no variable for the root buffer,
 so the SDC set-up before CTS sets a buf_16 root.
+
+**CTS ignored the buffer list.** CTS_BUF_LIST, DONT_USE_CELLS and tree_buf all left nine buf_16 in
+the tree, because CTS builds every level of this small tree from the root buffer. A step after CTS
+resizes the eight leaves to buf_4 and keeps them from later repairs, which took the clock tree from
+0.56 to 0.26 mW at the same 0.31 ns insertion.
+
+**The logic takes 1.32 mW against its 0.50 mW budget.** Each idle sg13g2_dfrbpq draws about 19 uW of
+clock-pin power at 300 MHz, so 52 registers take 1.0 mW before any data toggles. Clock gates on the
+SAR groups cut the registers to 0.61 mW but added 0.70 mW of clock tree and made the outputs 0.66 ns
+late, because every register that a gate could stop drives an output within logic_delay. The whole IP
+stays above its 1.5 mW goal (runs/attempts/logic_power.md).
+
+**The logic's clock load was left out.** The cosimulated logic loaded CK with one small inverter,
+about 1 fF, while the routed clock root is a buf_16 behind 10 fF of wire, 26 to 28 fF in all. Its
+input inverter is now sized to that pin and the wire sits on CK. The adc bench then gave 0.67 LSB
+at typical and 0.78 LSB at slow_cold, and 0.81 mW at typical (plain runs, nominal).
