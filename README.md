@@ -120,6 +120,21 @@ the remaining skew at any input frequency. It refuses an input at exactly fs/2, 
 a record whose implied skew exceeds the wide span, such as one paired a sample off. The model's
 input is moved to the nearest odd bin of an 8192-sample record, 24.3958 MHz for 24.4 MHz.
 
+`make calibrate RANGE=wide FIN=24.4e6` on its default draw (slow_cold, seed 15) gives, in the CI run
+of the commit named under Results:
+
+| Range | Skew at code 32 | Blocks to settle | Final code | Skew after | SNDR before | SNDR after | Pinned |
+|---|---|---|---|---|---|---|---|
+| wide | -31.2 ps | 5 | 38 and 39 in turn, 39 last | +2.1 ps | 46.9 dB | 48.4 dB | no |
+| fine | -21.2 ps | 11 | 57 and 58 in turn, 57 last | -0.1 ps | 47.6 dB | 48.4 dB | no |
+
+The draw's skew is smaller in the fine range because the coarse bank of bit 5 carries part of it.
+The fine range is not pinned on this draw: it spans 52.7 ps at slow_cold, where the fine step grows
+with the slower stages, so it reaches about 26 ps either side of code 32. It runs out where the
+fine LSB is smallest (27.8 ps of span at fast_cold) and on a draw whose fine-range skew passes
+26 ps, which neither draw checked in the fine range (seeds 15 and 3, -21.2 and -19.8 ps) did. The wide range's 284 ps covers every draw of skew_mc
+(the skew yield row). model_mc calibrates in the wide range only.
+
 ## Logic flow
 
 `flow/logic_flow.sh` runs the kit's stock OpenROAD flow on `rtl/conversion_control.sv` with

@@ -55,3 +55,7 @@ the double-tail comparator. The comparator, receiver_startup, logic_cosim, skew_
 runs were repeated on the commit that sped up the comparator's reset and widened its clock gate in
 clock_driver, which loads CK. The receiver_startup, logic_cosim and skew_mc figures came out the
 same to the digits shown; the delay_line figures above moved a little.
+
+The crossings were not run again after the conversion logic was reworked for the flow and its CK
+load grew to the routed clock root's 27 fF. Those changes were run at the four locked corners only
+(logic_cosim and adc as plain runs, then the whole sign-off).
