@@ -45,15 +45,18 @@ Serious
      - A full-scale sine clips on the larger channel offset before mean subtraction.
      - An offset trim of sign and four bits in 0.5 LSB steps in each DAC, set by calibration. The
        offset row stays untrimmed.
-     - ``model_mc`` trim search; a model test of clipping with and without trim.
-     - trim circuit built; model not built yet
+     - ``model_mc`` searches both trims in every draw; ``tests/test_calibration.py``
+       (test_offset_clips_without_trim_and_not_with_it).
+     - met: trims -4 to +6 in the 60 draws at slow_cold; on the test's synthetic channels a 3 LSB
+       offset gives 44.1 dB untrimmed and 48.8 dB trimmed
    * - R5
      - An offset bench on the whole ADC needs 22 CPU minutes a draw and CI overruns on two cores.
      - ``offset_mc`` bisects the DC input of both channels' front ends in single sample-and-compare
        runs. Faults aim at short benches. Every bench's time-out comes from its measured CPU time.
      - CPU table in the README; one whole CI run on a clean clone.
-     - done; an earlier whole run overran the CI limit on a slower machine, and the reworked benches
-       take 30 minutes and 195 CPU minutes on a clean clone
+     - done; an earlier whole run overran the CI limit on a slower machine. With the model, the
+       flow and 60 model_mc draws the whole CI takes 39 minutes and 259 CPU minutes on a
+       clean clone
    * - R6
      - A 30 % slowing rule made the line at wide code 63 longer than the cycle, so the sampling edge could
        pass the next rising edge.
@@ -65,14 +68,17 @@ Serious
    * - R7
      - Kit flip-flops at 300 MHz need 0.35 to 0.6 mW, which the transistor-only power budget left out.
      - Transistor budget 0.90 mW, logic 0.50 mW from the flow, whole IP at most 1.5 mW as a project goal.
-     - ``adc.power_mw``; the flow's power.
-     - transistor power measured; flow not built yet
+     - ``adc.power_mw``; ``logic_flow.power_mw`` and the goal ip_power_mw.
+     - transistors 0.81 mW, met; the routed logic takes 1.32 mW, so the goal
+       (2.13 mW against 1.5) is open with eleven recorded steps
+       (``runs/attempts/logic_power.md``)
    * - R8
      - The first corner set did not bracket the delay line's fastest and slowest inverters.
      - Corners typical, slow_cold, slow_hot and fast_cold, with a fine LSB of at least 0.45 ps at
        fast_cold.
      - ``delay_line`` and ``adc`` at all four corners; crossed corners outside CI.
-     - four corners met; crossed corners not run yet
+     - four corners met; four crossings run once outside CI on each block's shortest bench
+       (doc/corners.md)
 
 Minor
 -----
@@ -120,17 +126,20 @@ Minor
      - Half a wide LSB at slow_cold is up to 3 ps.
      - Skew budget restated at -73 dBc.
      - ``model_mc`` ``residual_skew_ps``.
-     - not built yet
+     - -6.2 to +4.4 ps over 60 draws at slow_cold, about -66 dBc at worst; the loop ends on one of
+       the two codes around the best one, and the sine fit also sees the channels' bandwidth
+       difference
    * - m8
      - Gain match was credited to shared capacitors, but each channel has its own array.
      - About 0.1 % from each channel's own 128 units.
-     - ``model_mc``.
-     - not built yet
+     - ``model_mc``: each draw's gains and DAC weights from its own channel run.
+     - done; SFDR 53.5 to 73.7 dB over 60 draws, the worst where the two channels' MSB weights
+       differ by 0.34 LSB
    * - m9
      - A true inter-channel sigma of 1.7 LSB reads above 2 LSB in 8 % of 30-draw estimates.
      - Untrimmed comparator offset budget 1.0 LSB per channel.
      - ``offset_mc``.
-     - open, inter-channel sigma 2.47 LSB
+     - met, 1.66 LSB over 30 draws; channel 0's own sigma stays above its 1.0 LSB budget
    * - m10
      - Minimum-size MIM units give kT/C of 0.104 LSB at 85 C.
      - Units of at least 1.2 um.
@@ -145,8 +154,9 @@ Minor
      - An unclamped code wraps, and a record paired one sample off drives the loop to an end code.
      - d is kept unrounded, the applied code is clamped, a record with an implied skew beyond the wide span
        is refused.
-     - calibration tests.
-     - not built yet
+     - ``tests/test_calibration.py``: a skew beyond the wide span, a record paired one sample off
+       and a refusal in the loop set no code; the code stays within 0..63 at both ends.
+     - done
    * - m13
      - The coarse MSB bank moves its control line on every edge, so the 31 to 32 wide step can go
        negative.
@@ -171,8 +181,9 @@ Second reading
        reaches the logic late in the cycle, and a flow that assumes an early input shows false slack.
      - The flow constrains CMP0 and CMP1 with an input delay of the CK high phase at 53 % duty plus the
        comparator row's 1.2 ns, which the ``comparator_decision`` row holds at every corner.
-     - the logic flow bench, with its input delay.
-     - flow not built yet, listed in signoff/pending
+     - ``logic_flow`` with that input delay; the model takes the capture 0.367 ns before CK rises.
+     - met, setup slack 0.014 ns and hold slack 0.125 ns over the slow and fast Liberty
+       with 5 % derate, no routing violation
    * - S2
      - The five delay-line rows and the model agreement row could pass on the schematic while the drawn
        line misses them.
@@ -181,7 +192,7 @@ Second reading
      - the delay_pair configuration (DRC, LVS, extraction, ``pair_wide_span``), and every bench that
        holds the pair simulates its extraction.
      - drawn; DRC clean, LVS matched, the delay rows met on the extraction at 4 corners; the model
-       agreement row waits for the model
+       agreement row met, 0.42 to 1.32 ps
    * - S3
      - Bisecting the offset with alterparam reloads the circuit and can redraw the mismatch, so the
        result clusters round zero.
@@ -215,10 +226,13 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
        comparator became a double-tail: a PMOS-input integrating stage and an NMOS-triggered latch with
        the whole supply. Budget: CK falling to CMP at VDD/2 within 1.2 ns for 0.5 LSB at every corner.
      - ``comparator`` bench (one channel's real sampler_cdac holding the sample on floating top
-       plates) and its own row ``comparator_decision`` at 4 corners; ``decision_near_ns`` is printed for
-       the model.
+       plates) and its own row ``comparator_decision`` at 4 corners; ``model`` and ``model_mc`` carry
+       the decision-time curve and the capture instant into the SNDR rows.
      - met at 4 corners, 0.416 ns (fast_cold) to 1.156 ns (slow_cold); near threshold 0.451 to 1.379 ns;
-       its power, 0.075 mW a channel against 0.05 mW, is open (``runs/attempts/comparator_power.md``)
+       its power, 0.075 mW a channel against 0.05 mW, is open (``runs/attempts/comparator_power.md``).
+       The model times every decision of its own conversions and keeps the previous bit below
+       0.01 to 0.10 LSB, which leaves model SNDR 47.95 to 48.49 dB at 4 corners and 47.09 to
+       48.58 dB over 60 draws
    * - D2
      - CK's duty cycle is never measured, and at a 45 % high phase the DAC gets 0.715 ns against the
        0.736 ns it needs at slow_cold.
@@ -232,7 +246,8 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
        plates attenuate the signal to about 0.62.
      - More gain ahead of the latch at a smaller input capacitance, from D1's double-tail.
      - ``offset_sigma`` (locked, 30 draws at typical); ``offset_mc`` prints each channel's offset.
-     - met, 1.68 LSB (channel sigmas 1.39 and 0.88 LSB); channel 0 is above its 1.0 LSB budget
+     - met, 1.66 LSB (channel sigmas 1.37 and 0.88 LSB, offsets to 0.125 LSB); channel 0 is above its
+       1.0 LSB budget
    * - D4
      - Benches that can pass falsely: a comparator bench on driven replicas of the top plates, an adc
        stimulus that need not cross the major carries, and a trim step blamed on the shared

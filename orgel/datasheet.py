@@ -297,7 +297,7 @@ def plot_decision(parameters, out):
         axis.axhline(corner_parameters_.capture_ns, color=colour, linestyle=":", linewidth=0.8)
     axis.set_xlabel("input from threshold (LSB)")
     axis.set_ylabel("CK falling to CMP (ns)")
-    axis.set_title("Comparator decision time on its own top plates; dotted: capture instant", fontsize=9)
+    axis.set_title("Comparator decision time fitted to a conversion's decisions; dotted: capture", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=90)

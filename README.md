@@ -27,7 +27,7 @@ which need records far longer than a transistor run.
 
 ## Results
 
-Every figure below comes from one whole CI run on a clean clone (commit bc760c2), simulated by
+Every figure below comes from one whole CI run on a clean clone (commit 5f33d71), simulated by
 `signoff run` with the seeds that signoff assigns. "Extracted pair" means that delay_pair is its
 Magic extraction with parallel fingers merged and every other block is the schematic. Corners:
 typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold
@@ -47,27 +47,32 @@ typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V,
 | Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma 14.7 ps | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
 | CK duty cycle under mismatch (own row) | 47 to 53 % | 48.32 to 50.47 % | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
 | Receiver start-up (own row) | <= 500 ns | 3.6 (typical) to 94.0 ns (slow_cold) | receiver_startup, 4 corners | schematic | met |
-| Linearity at typical | <= 2 LSB | 0.84 LSB | adc, typical | extracted pair | met |
-| Linearity at every corner | <= 2 LSB | 0.84 (typical), 0.99 (slow_cold), 1.01 (slow_hot), 0.95 LSB (fast_cold) | adc, 4 corners | extracted pair | met |
+| Linearity at typical | <= 2 LSB | 0.67 LSB | adc, typical | extracted pair | met |
+| Linearity at every corner | <= 2 LSB | 0.67 (typical), 0.78 (slow_cold), 0.83 (slow_hot), 0.95 LSB (fast_cold) | adc, 4 corners | extracted pair | met |
 | Major carries crossed (own row) | 3 | 64, 128 and 192 at every corner | adc, 4 corners | extracted pair | met |
-| Power at typical | <= 1.5 mW | 0.79 mW (transistors; the logic's own power awaits the flow) | adc, typical | extracted pair | met |
-| Inter-channel offset sigma | <= 2 LSB | 1.68 LSB (channel sigmas 1.39 and 0.88 LSB) | offset_mc, typical, seeds 1 to 30 | schematic | met |
+| Power at typical | <= 1.5 mW | 0.81 mW (transistors) | adc, typical | extracted pair | met |
+| Inter-channel offset sigma | <= 2 LSB | 1.66 LSB (channel sigmas 1.37 and 0.88 LSB) | offset_mc, typical, seeds 1 to 30 | schematic | met |
 | Comparator decision (own row) | <= 1.2 ns | 0.416 (fast_cold) to 1.156 ns (slow_cold) | comparator, 4 corners | schematic | met |
 | Comparator power (own row) | <= 0.05 mW a channel | 0.075 mW | comparator, typical | schematic | open |
 | DAC settling, 64 LSB to 0.25 LSB (own row) | <= 780 ps | 758 ps (slow_cold) | sampler_cdac, 4 corners | schematic | met |
 | Offset trim step (own row) | 0.45 to 0.55 LSB | 0.494 to 0.500 LSB | sampler_cdac, 4 corners | schematic | met |
-| Model delay agreement | <= 1.5 ps | not built | model | | open |
-| SNDR at 24.4 MHz (model) | >= 46 dB | not built | model_mc | | open |
-| SFDR at 24.4 MHz (model, stretch) | >= 55 dB | not built | model_mc | | stretch |
+| Model delay agreement | <= 1.5 ps | 0.42 (fast_cold) to 1.32 ps (slow_hot) | model, 4 corners | model against the extracted pair | met |
+| Model SNDR at 24.4 MHz, nominal (own row) | >= 46 dB | 47.95 (slow_hot) to 48.49 dB (slow_cold) | model, 4 corners | model | met |
+| SNDR at 24.4 MHz | >= 46 dB | 47.09 (seed 39) to 48.58 dB, residual skew -6.2 to +4.4 ps | model_mc, slow_cold, seeds 1 to 60 | model | met |
+| SFDR at 24.4 MHz (stretch) | >= 55 dB | 53.5 (seed 39) to 73.7 dB, 59 of 60 draws above 55 dB | model_mc, slow_cold, seeds 1 to 60 | model | missed on one draw |
 | Logic bench failures | 0 | 0 | logic_bench | RTL | met |
 | Logic unknown outputs after reset | 0 | 0 | logic_reset | RTL | met |
-| Logic slack and routing | >= 0 ns, 0 | not built | logic_flow | | open |
+| Logic setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.014 ns | logic_flow | routed logic | met |
+| Logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.125 ns | logic_flow | routed logic | met |
+| Logic routing, DRC and antenna violations | 0 | 0 | logic_flow | routed logic | met |
+| Logic power (own stretch row) | <= 0.5 mW | 1.32 mW | logic_flow, typical Liberty | routed logic | missed |
+| Whole IP power (goal) | <= 1.5 mW | 2.13 mW (0.81 transistors, 1.32 logic) | adc and logic_flow | | open |
 
 The drawn pair is 198 x 81 um, DRC clean and LVS matched, and its extraction adds 51 fF to each
 line's stage-2 node against the schematic's 4 fF estimate, so its spans sit 7 to 12 % below the
 schematic's. The comparator is a double-tail (a PMOS-input integrating stage ahead of an NMOS latch)
 after three StrongARM sizings missed speed or offset (`runs/attempts/comparator.md`). Its decision
-within 0.05 LSB of threshold takes 0.451 to 1.379 ns, which the model will carry. Its power, 0.075 mW
+within 0.05 LSB of threshold takes 0.451 to 1.379 ns in that bench. Its power, 0.075 mW
 a channel against 0.05 mW, stays open: twelve recorded steps (`runs/attempts/comparator_power.md`)
 show that a tail switch meets the budget only with a smaller pair and latch inputs, which the
 offset row cannot spare.
@@ -78,9 +83,15 @@ stability row applies. Four crossings of the specification's ranges (ss at 1.32 
 1.08 V and 85 C, and slow or fast transistors with the other passives) were run once outside CI on
 each block's shortest bench, and every block met its rows there (doc/corners.md).
 
-`signoff/pending` lists what is open and why. Block budgets that are still missed (comparator power,
-channel 0's own offset of 1.39 LSB against 1.0, tracking time constant 65 ps at the slow corners
-against 60) are described in doc/failures.md.
+The model's SNDR holds with at least 1.09 dB to spare over the 60 draws at slow_cold. The SFDR
+stretch row misses on seed 39 (53.5 dB), whose two channels' MSB weights differ by 0.34 LSB, so
+the interleaving image of that mismatch is the largest spur.
+
+`signoff/pending` lists what is open and why: the comparator's power row and the whole IP's power
+goal. Block budgets that are still missed (channel 0's own offset of 1.37 LSB against 1.0, tracking
+time constant 64 to 65 ps at the slow corners against 60, comparator noise 0.16 to 0.22 LSB with kT/C
+against 0.15, an estimate) are described in doc/failures.md. The datasheet, `doc/datasheet.md`, is
+generated from the same run by `make datasheet`.
 
 ## Model and calibration
 
@@ -130,10 +141,13 @@ of the commit named under Results:
 
 The draw's skew is smaller in the fine range because the coarse bank of bit 5 carries part of it.
 The fine range is not pinned on this draw: it spans 52.7 ps at slow_cold, where the fine step grows
-with the slower stages, so it reaches about 26 ps either side of code 32. It runs out where the
-fine LSB is smallest (27.8 ps of span at fast_cold) and on a draw whose fine-range skew passes
-26 ps, which neither draw checked in the fine range (seeds 15 and 3, -21.2 and -19.8 ps) did. The wide range's 284 ps covers every draw of skew_mc
-(the skew yield row). model_mc calibrates in the wide range only.
+with the slower stages, so it reaches about 26 ps either side of code 32. At fast_cold, where the
+fine step is smallest, the reach falls to about 14 ps (27.8 ps of span). A draw whose fine-range
+skew passes the reach pins the code at an end, which neither draw checked in the fine range did
+(seeds 15 and 3, -21.2 and -19.8 ps at slow_cold). The wide range's 284 ps covers every draw of
+skew_mc (the skew yield row). model_mc calibrates in the wide range only. Its clock run measures the
+skew at the default tolerances, within about a picosecond of skew_mc's (-31.2 against -30.1 ps on
+seed 15).
 
 ## Logic flow
 
@@ -154,11 +168,12 @@ goal (eleven steps in `runs/attempts/logic_power.md`).
 
 ## Set-up
 
-On a fresh machine of this project's kind (ngspice, Verilator, Icarus, KLayout, Magic, the IHP
-SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed):
+On a fresh machine of this project's kind (ngspice, Verilator, Icarus, KLayout, Magic, Yosys and
+OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and the
+`signoff` command installed):
 
     make typical      # builds the Python environment and the logic, runs the whole ADC at typical
-    make test         # the measurement and logic tests
+    make test         # the measurement, model, calibration and logic tests
 
 `make typical` prints the 32 interleaved codes with their ideal codes and the worst error after a
 best-fit gain and offset, and the carries that the words crossed. Other targets are `make tables`
@@ -189,28 +204,35 @@ signoff/delay_pair.toml` the pair's DRC, LVS, extraction and its own row. Only a
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, the one list of what is not met or not built yet, which CI prints. `.ci/run`
 installs what it uses, builds the logic and the pair's extraction from source, runs `make test` and
-runs `signoff run` on every configuration in `signoff/`. In the run above delay_pair ended in
-SIGNOFF PASS and orgel_skew in SIGNOFF OPEN, with the three planted faults (logic, comparator clock
-inverter, the pair's N2 via) all caught.
+runs `make calibrate` in both ranges, runs `signoff run` on every configuration in `signoff/` and
+writes the datasheet. In the run above delay_pair ended in SIGNOFF PASS and orgel_skew in SIGNOFF
+OPEN, with the four planted faults (logic, comparator clock inverter, the pair's N2 via, and the
+channel's DAC bits 2 and 1 swapped, which takes the model to 35.5 dB) all caught.
 
 ## CPU time
 
-Each figure is the time from a run's deck being written to its last output, in the CI run above,
-with all 8 cores busy, so it stands for one core's CPU time under load.
+Each figure is the time from a run's deck being written to its last output in the CI run above,
+with all 8 cores busy, so it stands for one core's CPU time under load. For the model's command
+benches it is the ngspice CPU time that the parameter file records; the Python model adds under
+2 s a run.
 
 | Bench | What it simulates | CPU each run | Runs in CI |
 |---|---|---|---|
-| delay_line | receiver, extracted pair, both clock drivers, 256 codes in one transient | 8.3 to 9.3 min | 4 |
-| skew_mc | receiver, extracted pair, both clock drivers, 6.5 cycles | 19 to 32 s | 60 |
-| adc | the whole ADC with the extracted pair, 695 ns | 16.5 to 21.3 min | 4 |
-| offset_mc | both channels' front ends, 9 sample-and-compare runs | 85 to 126 s | 30 |
-| comparator | one channel's front end, threshold search and four decisions | 86 to 99 s | 4, and 4 for its fault |
-| receiver_startup | the receiver from a supply ramp, 1.5 us | 49 to 62 s | 4 |
-| sampler_cdac | one sampler with a comparator load, three runs | 26 to 37 s | 4 |
-| delay_pair | the extracted pair alone (Magic's netlist, unmerged) | 65 to 82 s | 4 |
+| delay_line | receiver, extracted pair, both clock drivers, 256 codes in one transient | 6.0 to 6.6 min | 4 |
+| skew_mc | receiver, extracted pair, both clock drivers, 6.5 cycles | 14 to 24 s | 60 |
+| adc | the whole ADC with the extracted pair, 695 ns | 13.7 to 16.5 min | 4 |
+| offset_mc | both channels' front ends, 6 sample-and-compare runs | 40 to 67 s | 30 |
+| comparator | one channel's front end, threshold search and four decisions | 66 to 77 s | 4, and 4 for its fault |
+| receiver_startup | the receiver from a supply ramp, 1.5 us | 39 to 51 s | 4 |
+| sampler_cdac | one sampler with a comparator load, three runs | 25 to 33 s | 4 |
+| model | the pair's 256 codes, one channel's conversion, .noise and jitter runs | 151 to 164 s | 4, and 4 for its fault |
+| model_mc | the clock path with 9 codes of line 1, both channels' conversions, .noise | 68 to 112 s | 60 |
+| logic_flow | ORFS from RTL to routed layout, OpenSTA at two corners, gate-level power run | 104 s | 1 |
+| make calibrate | one draw's parameter runs in both ranges, then the model | 103 s | 1 |
+| delay_pair | the extracted pair alone (Magic's netlist, unmerged) | 49 to 57 s | 4 |
 | DRC, LVS, extraction of the pair | KLayout and Magic | 14 s | 1, and LVS for its fault |
 | logic_bench, logic_reset | Icarus | under 1 s | 1 each |
 
-One whole `.ci/run` on a clean clone took 32 minutes on 8 cores (204 CPU minutes; commit bc760c2), and
-30 minutes (200 CPU minutes) on commit 671ddc6, which gave the same figures. The four adc runs set
-the wall time.
+One whole `.ci/run` on a clean clone of commit 5f33d71 took 39 minutes on 8 cores and
+259 CPU minutes (user time of the whole run). The 60 model_mc draws and the four adc runs set
+the wall time. The run before the model and the flow took 30 minutes and 200 CPU minutes.

@@ -307,6 +307,11 @@ at the slow corners the channel run then refused its own readings (top plates st
 of bits 2 and 1 in the channel's port list, which leaves every switch with its own load and takes
 the model to 35.5 to 35.8 dB at the four corners (plain runs, nominal).
 
+**Comparator noise above its budget (estimate).** The .noise estimate of the integrating stage, taken
+over its own integration time, puts the comparator at about 0.15 LSB rms at slow_cold and 0.19 LSB at
+typical against 0.11 LSB, and 0.16 to 0.22 LSB with kT/C against 0.15. The model carries these
+figures, so the SNDR rows include them. It is an estimate from a fixed bias point and is not fixed.
+
 **Moving RANGE on a measured edge.** RANGE falling exactly at a measured CK edge gave 703.7 ps at code
 63 against 685.0 ps when it falls 1.25 ns later. Range and code changes stay off the measured edges.
 
