@@ -70,7 +70,7 @@ Serious
      - Transistor budget 0.90 mW, logic 0.50 mW from the flow, whole IP at most 1.5 mW as a project goal.
      - ``adc.power_mw``; ``logic_flow.power_mw`` and the goal ip_power_mw.
      - transistors 0.81 mW, met; the routed logic takes 1.32 mW, so the goal
-       (2.13 mW against 1.5) is open with eleven recorded steps
+       (2.13 mW against 1.5) is open with twelve recorded steps
        (``runs/attempts/logic_power.md``)
    * - R8
      - The first corner set did not bracket the delay line's fastest and slowest inverters.

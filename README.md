@@ -164,7 +164,7 @@ are cut to buf_4 after CTS, which halved the tree's power.
 The routed logic takes 1.32 mW at the adc bench's activity, against a budget of 0.50 mW, because
 each of its 52 registers draws about 19 uW of clock-pin power at 300 MHz. Clock gates cannot stop
 the registers that drive outputs without breaking logic_delay, so the whole IP misses its 1.5 mW
-goal (eleven steps in `runs/attempts/logic_power.md`).
+goal (twelve steps after the first cut in `runs/attempts/logic_power.md`).
 
 ## Set-up
 
