@@ -352,8 +352,8 @@ def decision_curve(conversions):
     latch = [delay for conversion in conversions for delay in conversion["latch_s"]]
     if not latch:
         raise ParameterError("no decision flipped CMP, so the SR latch's delay is unknown")
-    points = [(x, t + float(np.median(latch))) for conversion in conversions for x, t in conversion["decisions"]
-              if x <= DECISION_FIT_LSB]
+    delay = float(np.median(latch))
+    points = [(x, t + delay) for conversion in conversions for x, t in conversion["decisions"] if x <= DECISION_FIT_LSB]
     inputs = np.array([x for x, _ in points])
     if len(points) < 3 or inputs.max() < 2 * inputs.min():
         raise ParameterError(f"{len(points)} decisions within {DECISION_FIT_LSB:g} LSB do not span a factor of 2")
@@ -364,7 +364,7 @@ def decision_curve(conversions):
     return {"input_lsb": list(FIT_SIZES),
             "time_ns": [float(intercept + slope * math.log(size)) for size in FIT_SIZES],
             "measured": [[float(x), float(t)] for x, t in zip(inputs, times)],
-            "latch_ns": float(np.median(latch)) * 1e9}
+            "latch_ns": delay * 1e9}
 
 
 def channel_figures(conversion, tau, sampled, density):
