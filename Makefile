@@ -100,8 +100,14 @@ CALIBRATE_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(C
 CALIBRATE_SEED := $(if $(filter command line environment,$(origin SEED)),$(SEED),15)
 CALIBRATE_RUN := build/calibrate/$(CALIBRATE_CORNER)_seed$(CALIBRATE_SEED)
 
+# PARAMETERS=FILE calibrates a parameter file that a model_mc run already wrote, with no new runs.
+ifdef PARAMETERS
+calibrate: $(VENV)
+	$(PYTHON) -m orgel.calibrate $(PARAMETERS) --range $(RANGE) --fin $(FIN)
+else
 calibrate: $(CALIBRATE_RUN)/parameters.json
 	$(PYTHON) -m orgel.calibrate $< --range $(RANGE) --fin $(FIN)
+endif
 
 # the draw's block runs, both ranges, kept for the other RANGE
 $(CALIBRATE_RUN)/parameters.json: orgel/parameters.py $(wildcard benches/model_*.sp) $(wildcard spice/*.sp) \

@@ -70,10 +70,12 @@ Cchan chan 0 5f
 * CPU time against 1e-4 and keeps node errors near 0.25 mV, a tenth of an LSB. Without a 1 Tohm
 * shunt on every node the operating point fails at slow_cold, even at a tolerance of 1e-4.
 * ngspice drops trtol to 1 once XSPICE devices are present, which makes the truncation-error
-* control seven times tighter than usual. A charge tolerance of 1e-13 with trapezoidal
-* integration brings it back near the usual accuracy and halves the run time. Gear at the same
-* tolerance moved the slow_cold sampling edge by 27 ps, trapezoidal by 4 ps.
-.option reltol=1e-3 rshunt=1e12 chgtol=1e-13 method=trap
+* control seven times tighter than usual. A charge tolerance of 5e-13 with trapezoidal
+* integration brings it back near the usual accuracy. Gear at 1e-13 moved the slow_cold sampling
+* edge by 27 ps, trapezoidal by 4 ps. Going from 1e-13 to 5e-13 moved the typical sampling edges
+* by 6 ps, changed no code and saved 14 % of the run. A 200 ps step limit saved 3 %, a relative
+* tolerance of 2e-3 5 %, and KLU failed the operating point.
+.option reltol=1e-3 rshunt=1e12 chgtol=5e-13 method=trap
 
 .tran 50p 695n
 

@@ -39,17 +39,21 @@ Xdriver ckd ck sel cmpen phi_s phi_b cmpck vdd 0 clock_driver
 Xdac vinp vinn phi_s phi_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + refp refn cm topp topn vdd 0 sampler_cdac
 Xcomparator topn topp cmpck cmp outn vddc 0 comparator
-Cw1 phi_s 0 6f
-Cw2 phi_b 0 6f
-Cw3 cmpck 0 3f
-Cw4 topp 0 2f
-Cw5 topn 0 2f
+
+* wire estimates from the floorplan, as in the channel cell
+Cw1 phi_s 0 3.4f
+Cw2 phi_b 0 18.6f
+Cw3 cmpck 0 3.4f
+Cw4 topp 0 3.7f
+Cw5 topn 0 3.7f
 Cw6 outn 0 1f
 
-* logic input on CMP, one inverter and its wire
+* the routed logic on CMP1, the heavier port
 XMloadn cmpb cmp 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMloadp cmpb cmp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cwire cmp 0 4f
+Cpins cmp 0 27.9f ; eight nand2 inputs less the inverter's gate, routed logic with its SPEF
+Cnet cmp 0 23.6f ; CMP1's wire inside the logic, same SPEF
+Croute cmp 0 5.1f ; 30 um of Metal2 from the comparator to the logic's pin
 
 * output latch start, 0 or 1
 .param start = 0
@@ -71,12 +75,17 @@ let lsb = 0.5 / 256
 let window = 1.567e-9
 let frame = 40e-9
 let stop_time = 4.6e-9
+let rail = 0.9 * @vdd[dc]
 set broken = 0
 
 * threshold search
-* The channel's threshold sits 0.15 to 0.25 LSB above zero input (the sampler alone holds about
+* The channel's threshold sits 0.15 to 0.3 LSB above zero input (the sampler alone holds about
 * 0.1 LSB), so it is found first and every case is placed around it. Seven halvings of +-1 LSB
 * leave 0.016 LSB, and a decision still open when CK rises counts as low.
+* A search run only needs the sign, so it ends as soon as CMP or RST is near the rail, and it
+* takes 20 ps steps, which found the same threshold as 10 ps steps at every corner.
+stop when v(cmp) > $&rail
+stop when v(xcomparator.rst) > $&rail
 set lo = -1
 set hi = 1
 set ones = 0
@@ -87,7 +96,7 @@ while k < 7
   let vn = 0.25 - x * lsb / 2
   alter vinp dc = vp
   alter vinn dc = vn
-  tran 10p 3.6n 0 10p
+  tran 20p 3.6n 0 20p
   let vh = v(half)[0]
   let tracking = v(phi_s)[0] gt 1.6 * vh
   let high = v(cmp)[length(v(cmp)) - 1] gt vh
@@ -117,8 +126,12 @@ if $broken = 0
 end
 let threshold = ($lo + $hi) / 2
 set threshold = "$&threshold"
+delete all
 
 * four cases around the threshold, each starting the latch on the opposite side
+* The cases that share a start run together, because the start is a parameter and every reload
+* parses the whole deck again.
+set loaded = 0
 set wrong = 0
 set far = 0
 set near = 0
@@ -127,12 +140,15 @@ set charge_sum = 0
 set idle_sum = 0
 set supply = 0
 if $broken = 0
-  foreach offset 0.5 -0.5 0.05 -0.05
+  foreach offset 0.5 0.05 -0.5 -0.05
     let expected = $offset gt 0
     let opposite = 1 - expected
     set expect = "$&expected"
-    alterparam start = $&opposite
-    reset
+    if $&opposite ne $loaded
+      alterparam start = $&opposite
+      reset
+      set loaded = "$&opposite"
+    end
     let x = $threshold + $offset
     let vp = 0.25 + x * lsb / 2
     let vn = 0.25 - x * lsb / 2

@@ -23,10 +23,12 @@ Ccn snc clkn 100p
 
 Xrx clkp clkn ck vdd 0 clock_receiver
 
-* logic input on CK
-XMln lg ck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMlp lg ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Clg lg 0 2f
+* routed logic's clock root on CK, as in spice/conversion_control.sp, and the floorplan's CK route
+* (inv_16 root pin 43.5 fF and 8.8 fF of wire in the routed logic, 300 um of Metal5 at the top level)
+XMln lg ck 0 0 sg13_lv_nmos w=8.5u l=0.13u ng=2 as=1.62p ad=2.89p ps=9.26u pd=18.36u
+XMlp lg ck vdd vdd sg13_lv_pmos w=17u l=0.13u ng=4 as=3.23p ad=4.5p ps=20.2u pd=30u
+Cck_root ck 0 8.8f
+Cck_route ck 0 26f
 
 * codes: one code per two cycles, changed 0.3 ns after the rising edge that follows a measured edge
 * Both lines step together, through the fine range and then, in the same transient, the wide range.
@@ -58,19 +60,28 @@ Xcd0 out0 ck sel0 en phis0 phib0 cmpck0 vdd 0 clock_driver
 Xcd1 out1 ck sel1 en phis1 phib1 cmpck1 vdd 0 clock_driver
 
 * sampler and comparator replicas on each clock driver
-* Both top-plate switches are one 8 um device and both input switches one 16 um device, to save simulation time.
+* Each replica has the gate area that the real blocks hang on the driver's outputs: PHI_S the 20 um
+* top-plate short and two 1 um CM switches, PHI_B 67.5 um of NMOS (input switches and decode) and
+* 8.9 um of PMOS, CMPCK the comparator's 1/2 um clock inverter and two 0.6 um precharge PMOS.
+* The wires are the channel's floorplan estimates.
 .subckt loads phis phib cmpck vdd
-XMs cm phis top 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMb vin phib bot 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMdn dx phib 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMdp dx phib vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMcn cx cmpck 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XMcp cx cmpck vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XMs cm phis top 0 sg13_lv_nmos w=22u l=0.13u ng=4 as=4.55p ad=2.86p ps=29.8u pd=13.04u
+XMb vin phib bot 0 sg13_lv_nmos w=62u l=0.13u ng=16 as=11.4p ad=10.5p ps=82.6u pd=73.3u
+XMdn dx phib 0 0 sg13_lv_nmos w=5.5u l=0.13u ng=2 as=1.87p ad=1.05p ps=12.36u pd=5.76u
+XMdp dx phib vdd vdd sg13_lv_pmos w=8.9u l=0.13u ng=4 as=2.36p ad=1.69p ps=15.8u pd=10.58u
+XMcn cx cmpck 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcp cx cmpck vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 as=0.86p ad=0.61p ps=6.88u pd=3.52u
 Vcm cm 0 0.25
 Vin vin 0 0.25
 Ctop top 0 400f
 Cbot bot 0 400f
+Cwphis phis 0 3.4f
+Cwphib phib 0 18.6f
+Cwcmpck cmpck 0 3.4f
 .ends loads
+* pair outputs to the clock drivers, 25 um of Metal3 each
+Cw_ckd0 out0 0 4.6f
+Cw_ckd1 out1 0 4.6f
 Xld0 phis0 phib0 cmpck0 vdd loads
 Xld1 phis1 phib1 cmpck1 vdd loads
 
@@ -80,19 +91,21 @@ Xld1 phis1 phib1 cmpck1 vdd loads
 * tolerance windows
 * Each sampling edge is integrated at tight tolerances in the fine range, where the default ones put
 * 0.2 to 0.5 ps of noise on single steps, and at the default ones in the wide range. A window opens
-* 1 ns before the edge in the fine range, so the tail of the rising edge before it is tight too, and
-* 1.8 ns before it in the wide range, and it closes once both PHI_S are past 40 % of the supply.
-* The rest of the sweep only carries the circuit to the next edge, at loose tolerances.
+* 1 ns before the edge, so the tail of the rising edge before it is tight too, and it closes once
+* both PHI_S are past 40 % of the supply after the edge. At slow_hot the previous PHI_S rise ends
+* only 1.77 ns before the edge, so a close on the level alone ended wide windows that opened 1.8 ns
+* ahead as they opened. Opening them 1 ns ahead moved no wide figure by more than 1 ps there and
+* saved a fifth of the run. The rest of the sweep only carries the circuit to the next edge, at
+* loose tolerances. The relative tolerance stays at the configuration's 1e-4 throughout: switching
+* it to 1e-3 between windows stopped the receiver with a time step too small at fast_cold and
+* slow_hot.
 .control
 let period = 3.333e-9
 let finish = 0.2e-9 + 257 * period + 1.6e-9 - 1e-12
 let sample = 0
 while sample < 128
   let edge = 0.2e-9 + (2 * sample + 2.5) * period
-  let opening = edge - 1.8e-9
-  if sample < 64
-    let opening = edge - 1e-9
-  end
+  let opening = edge - 1e-9
   let closing = edge + 1.6e-9
   stop when time > $&opening
   if sample = 0
@@ -111,7 +124,7 @@ while sample < 128
   else
     option chgtol=1e-14 trtol=7
   end
-  stop when v(phis0) < $&threshold when v(phis1) < $&threshold
+  stop when v(phis0) < $&threshold when v(phis1) < $&threshold when time > $&edge
   stop when time > $&closing
   resume
   delete all

@@ -23,9 +23,9 @@ Rrg rg range 1k
 
 Xpair ck out0 out1 code code code code code code code code code code code code range vdd 0 delay_pair
 
-* clock-driver input replicas, each behind the route from the pair
+* clock-driver input replicas, each behind the pair's 25 um route to its clock driver
 .subckt driver_input in vdd
-Cw in 0 3f
+Cw in 0 4.6f
 XMn cb in 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMp cb in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Ccb cb 0 1f
@@ -34,6 +34,10 @@ Xld0 out0 vdd driver_input
 Xld1 out1 vdd driver_input
 
 .save v(ck) v(out0) v(out1) v(hv)
+
+* The extracted pair has about 1500 fingers, and the default relative tolerance keeps its spans
+* within 1 ps of 1e-4 for about half the CPU time.
+.option reltol=1e-3
 .tran 20p {tstop}
 
 .control

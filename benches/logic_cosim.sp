@@ -92,6 +92,8 @@ Xl_chan chan vload gate_load
 save v(hv) v(ck) v(sel0) v(sel1) v(cmpen0) v(up0_6) v(valid) v(chan)
 + v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 option noinit
+* The deck times digital edges to a few ps, which the default relative tolerance keeps.
+option reltol=1e-3
 tran 50p 126n
 
 let vh = v(hv)[0]

@@ -11,8 +11,11 @@ Rchannels channels 0 1meg
 
 * timing: sample 1 at 0.1 ns, five decisions from first on, DN5, UP6, DN4 and DN3 at m5, m6, m4
 * and m3, then every line clears at r0 and sample 2 is taken from the second input
+* The first fixed move comes 1.8 ns after the CK edge that ends the last decision, because the
+* comparator's reset pulls the top plates' common mode for up to 0.8 ns after CK rises and the
+* differential follows it by 0.06 LSB in 150 ps at slow_hot.
 .param per=3.333n lsb=1.953125m level=16
-.param first=2.4n m5={first+4.5*per+1.5n} m6={m5+1.5n} m4={m6+1.5n} m3={m4+1.5n} r0={m3+1.5n}
+.param first=2.4n m5={first+4.5*per+1.8n} m6={m5+1.5n} m4={m6+1.5n} m3={m4+1.5n} r0={m3+1.5n}
 .param tstop={r0+3.7n}
 
 VDD vdd 0 {vdd}
@@ -56,14 +59,23 @@ Xch1 ckd1 ck sel1 cmpen1 vinp1 vinn1
 + ofs1_4 ofs1_3 ofs1_2 ofs1_1 ofs1_0 refp refn cm cmp1 vdd 0 channel
 .endif
 
-* logic inputs on CMP, one inverter and its wire each
+* routed logic on CMP
+* Each CMP carries what the routed logic puts on CMP1, the heavier port: the logic's input inverter
+* as in spice/conversion_control.sp, then the rest of the load as capacitors.
 XMl0n cmp0b cmp0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMl0p cmp0b cmp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw0 cmp0 0 4f
+* pins of eight nand2 less the inverter's own gate, typical Liberty
+Cpin0 cmp0 0 27.9f
+* wire inside the logic, from its SPEF
+Cwlogic0 cmp0 0 23.6f
+* 30 um of Metal2 from the comparator to the logic's pin
+Croute0 cmp0 0 5.1f
 .if (channels == 2)
 XMl1n cmp1b cmp1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMl1p cmp1b cmp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw1 cmp1 0 4f
+Cpin1 cmp1 0 27.9f
+Cwlogic1 cmp1 0 23.6f
+Croute1 cmp1 0 5.1f
 .endif
 
 * DAC lines from logic output inverters, so each source sits at VDD while its line is low
@@ -191,7 +203,7 @@ Ro1_0 so1_0 ofs1_0 1k
 option noopiter
 let period = 3.333e-9
 let first = 2.4e-9
-let clear = first + 4.5 * period + 7.5e-9
+let clear = first + 4.5 * period + 7.8e-9
 let cleared = clear + 30e-12
 let count = @vchannels[dc]
 if count = 2

@@ -1,4 +1,4 @@
-* model_clock testbench: sampling skew of one draw, line 1 at nine codes and the clock-path jitter, receiver, extracted pair and both clock drivers
+* model_clock testbench: sampling skew of one draw, line 1 at nine codes and each channel's clock-path jitter, receiver, extracted pair and both clock drivers
 .include $ROOT/spice/clock_receiver.sp
 .include $ROOT/spice/delay_line.sp
 .include $ROOT/spice/clock_driver.sp
@@ -26,10 +26,12 @@ Ccn snc clkn 100p
 
 Xrx clkp clkn ck vdd 0 clock_receiver
 
-* logic input on CK
-XMln lg ck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMlp lg ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Clg lg 0 2f
+* routed logic's clock root on CK, as in spice/conversion_control.sp, and the floorplan's CK route
+* (inv_16 root pin 43.5 fF and 8.8 fF of wire in the routed logic, 300 um of Metal5 at the top level)
+XMln lg ck 0 0 sg13_lv_nmos w=8.5u l=0.13u ng=2 as=1.62p ad=2.89p ps=9.26u pd=18.36u
+XMlp lg ck vdd vdd sg13_lv_pmos w=17u l=0.13u ng=4 as=3.23p ad=4.5p ps=20.2u pd=30u
+Cck_root ck 0 8.8f
+Cck_route ck 0 26f
 
 * line 0 at code 32 throughout
 Vc0 c0hi 0 {vdd}
@@ -79,23 +81,35 @@ Rsel1 sel sel1 10
 Xcd0 out0 ck sel0 en phis0 phib0 cmpck0 vdd 0 clock_driver
 Xcd1 out1 ck sel1 en phis1 phib1 cmpck1 vdd 0 clock_driver
 
-* sampler and comparator replicas on each clock driver, as in skew_mc
+* sampler and comparator replicas on each clock driver
+* Each replica has the gate area that the real blocks hang on the driver's outputs: PHI_S the 20 um
+* top-plate short and two 1 um CM switches, PHI_B 67.5 um of NMOS (input switches and decode) and
+* 8.9 um of PMOS, CMPCK the comparator's 1/2 um clock inverter and two 0.6 um precharge PMOS.
+* The wires are the channel's floorplan estimates.
 .subckt loads phis phib cmpck vdd
-XMs cm phis top 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMb vin phib bot 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMdn dx phib 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMdp dx phib vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMcn cx cmpck 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XMcp cx cmpck vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XMs cm phis top 0 sg13_lv_nmos w=22u l=0.13u ng=4 as=4.55p ad=2.86p ps=29.8u pd=13.04u
+XMb vin phib bot 0 sg13_lv_nmos w=62u l=0.13u ng=16 as=11.4p ad=10.5p ps=82.6u pd=73.3u
+XMdn dx phib 0 0 sg13_lv_nmos w=5.5u l=0.13u ng=2 as=1.87p ad=1.05p ps=12.36u pd=5.76u
+XMdp dx phib vdd vdd sg13_lv_pmos w=8.9u l=0.13u ng=4 as=2.36p ad=1.69p ps=15.8u pd=10.58u
+XMcn cx cmpck 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcp cx cmpck vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 as=0.86p ad=0.61p ps=6.88u pd=3.52u
 Vcm cm 0 0.25
 Vin vin 0 0.25
 Ctop top 0 400f
 Cbot bot 0 400f
+Cwphis phis 0 3.4f
+Cwphib phib 0 18.6f
+Cwcmpck cmpck 0 3.4f
 .ends loads
+* pair outputs to the clock drivers, 25 um of Metal3 each
+Cw_ckd0 out0 0 4.6f
+Cw_ckd1 out1 0 4.6f
 Xld0 phis0 phib0 cmpck0 vdd loads
 Xld1 phis1 phib1 cmpck1 vdd loads
 
 * jitter stage inputs, each held by its own source once its resistor drops from 1 Gohm to 1 ohm
+* Stages 1 to 4 are the receiver's, which both channels share, 5 to 13 channel 0's line and clock
+* driver, and 14 to 22 channel 1's.
 Vf1 f1 0 dc 0 ac 1
 Vf2 f2 0 dc 0 ac 1
 Vf3 f3 0 dc 0 ac 1
@@ -109,6 +123,15 @@ Vf10 f10 0 dc 0 ac 1
 Vf11 f11 0 dc 0 ac 1
 Vf12 f12 0 dc 0 ac 1
 Vf13 f13 0 dc 0 ac 1
+Vf14 f14 0 dc 0 ac 1
+Vf15 f15 0 dc 0 ac 1
+Vf16 f16 0 dc 0 ac 1
+Vf17 f17 0 dc 0 ac 1
+Vf18 f18 0 dc 0 ac 1
+Vf19 f19 0 dc 0 ac 1
+Vf20 f20 0 dc 0 ac 1
+Vf21 f21 0 dc 0 ac 1
+Vf22 f22 0 dc 0 ac 1
 Rf1 f1 xrx.da 1g
 Rf2 f2 xrx.s1 1g
 Rf3 f3 xrx.s2 1g
@@ -122,15 +145,24 @@ Rf10 f10 xcd0.cb 1g
 Rf11 f11 xcd0.s1 1g
 Rf12 f12 xcd0.s2 1g
 Rf13 f13 xcd0.q 1g
+Rf14 f14 ck 1g
+Rf15 f15 xpair.x1_n1 1g
+Rf16 f16 xpair.x1_n2 1g
+Rf17 f17 xpair.x1_n3 1g
+Rf18 f18 out1 1g
+Rf19 f19 xcd1.cb 1g
+Rf20 f20 xcd1.s1 1g
+Rf21 f21 xcd1.s2 1g
+Rf22 f22 xcd1.q 1g
 
 .save v(ck) v(out0) v(out1) v(phis0) v(phis1) v(hv)
 + v(xrx.da) v(xrx.db) v(xrx.s1) v(xrx.s2) v(xrx.s3) v(xpair.x0_n1) v(xpair.x0_n2) v(xpair.x0_n3)
 + v(xcd0.cb) v(xcd0.ci) v(xcd0.s1) v(xcd0.s2) v(xcd0.q)
++ v(xpair.x1_n1) v(xpair.x1_n2) v(xpair.x1_n3) v(xcd1.cb) v(xcd1.ci) v(xcd1.s1) v(xcd1.s2) v(xcd1.q)
 .tran 20p {tstop} 0 200p
 
 * The skew runs at the default tolerances, which leave it within about a picosecond of skew_mc's.
-* That is ample for the model and saves a quarter of the run. Vfine carries the fine flag into the
-* control block.
+* Vfine carries the fine flag into the control block.
 .control
 let period = 3.333e-9
 let finish = 0.2e-9 + (11.5 + 12 * @vfine[dc]) * period + 1.5e-9
@@ -143,21 +175,29 @@ wrdata model_clock.txt v(ck) v(out0) v(out1) v(phis0) v(phis1)
 let vh = v(hv)[0]
 echo "half_v = $&vh"
 
-* jitter estimate along channel 0's sampling edge in cycle 2, as in model_jitter
+* jitter estimate along both channels' sampling edges in cycle 2, as in model_jitter
 * The .save list above would leave .noise without outputs, so every vector is saved from here on.
+* A held stage input can leave plain Newton without an operating point (line 1's third stage on
+* seed 15 at slow_cold), so each one goes straight to gmin stepping, as in model_jitter.
 set edges = $curplot
 save all
+option noopiter
 let edge = 0.2e-9 + 2.5 * period - 0.4e-9
-let tfall = 0
+let tfall0 = 0
+let tfall1 = 0
 let tck = 0
-meas tran tfall when v(phis0)=$&vh fall=1 from=$&edge > /dev/null
+meas tran tfall0 when v(phis0)=$&vh fall=1 from=$&edge > /dev/null
+meas tran tfall1 when v(phis1)=$&vh fall=1 from=$&edge > /dev/null
 meas tran tck when v(ck)=$&vh fall=1 from=$&edge > /dev/null
-if (tfall le tck) or (tck le edge)
-  echo "model_clock: no sampling edge in cycle 2"
+if (tfall0 le tck) or (tfall1 le tck) or (tck le edge)
+  echo "model_clock: no sampling edges in cycle 2"
   quit 1
 end
 let before = tck - 0.8e-9
-let after = tfall + 20e-12
+let after = tfall0 + 20e-12
+if tfall1 gt tfall0
+  let after = tfall1 + 20e-12
+end
 let ending = tck + 20e-12
 
 * receiver input stage, differential, at its zero crossing before CK falls
@@ -169,14 +209,14 @@ meas tran slew find rate at=$&tcross > /dev/null
 let found = tcross gt before
 set slew = "$&slew"
 set found = "$&found"
-noise v(xrx.da, xrx.db) vclkp dec 5 1e7 1e12
+noise v(xrx.da, xrx.db) vclkp dec 3 1e7 1e12
 let sigma = onoise_total
-echo "stage 0 = $&sigma $slew $found"
+echo "stage both 0 = $&sigma $slew $found"
 
 * the other stages: output node and held input node; the receiver's edges come before CK falls
-set outputs = ( xrx.s1 xrx.s2 xrx.s3 ck xpair.x0_n1 xpair.x0_n2 xpair.x0_n3 out0 xcd0.cb xcd0.ci xcd0.s2 xcd0.q phis0 )
-set inputs = ( xrx.da xrx.s1 xrx.s2 xrx.s3 ck xpair.x0_n1 xpair.x0_n2 xpair.x0_n3 out0 xcd0.cb xcd0.s1 xcd0.s2 xcd0.q )
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13
+set outputs = ( xrx.s1 xrx.s2 xrx.s3 ck xpair.x0_n1 xpair.x0_n2 xpair.x0_n3 out0 xcd0.cb xcd0.ci xcd0.s2 xcd0.q phis0 xpair.x1_n1 xpair.x1_n2 xpair.x1_n3 out1 xcd1.cb xcd1.ci xcd1.s2 xcd1.q phis1 )
+set inputs = ( xrx.da xrx.s1 xrx.s2 xrx.s3 ck xpair.x0_n1 xpair.x0_n2 xpair.x0_n3 out0 xcd0.cb xcd0.s1 xcd0.s2 xcd0.q ck xpair.x1_n1 xpair.x1_n2 xpair.x1_n3 out1 xcd1.cb xcd1.s1 xcd1.s2 xcd1.q )
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
   setplot $edges
   set out = $outputs[$index]
   set in = $inputs[$index]
@@ -197,9 +237,18 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13
   set found = "$&found"
   alter rf{$index} = 1
   alter vf{$index} dc = level
-  noise v({$out}) vf{$index} dec 5 1e7 1e12
+  noise v({$out}) vf{$index} dec 3 1e7 1e12
   let sigma = onoise_total
-  echo "stage $index = $&sigma $slew $found"
+  if $index le 4
+    echo "stage both $index = $&sigma $slew $found"
+  else
+    if $index le 13
+      echo "stage 0 $index = $&sigma $slew $found"
+    else
+      let stage = $index - 9
+      echo "stage 1 $&stage = $&sigma $slew $found"
+    end
+  end
   alter rf{$index} = 1e9
 end
 .endc

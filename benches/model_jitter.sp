@@ -26,6 +26,14 @@ Ccp spc clkp 100p
 Ccn snc clkn 100p
 .ic v(spc)=0 v(snc)=0
 Xrx clkp clkn ck vdd 0 clock_receiver
+
+* routed logic's clock root on CK, as in spice/conversion_control.sp, and the floorplan's CK route
+* (inv_16 root pin 43.5 fF and 8.8 fF of wire in the routed logic, 300 um of Metal5 at the top level)
+XMln lg ck 0 0 sg13_lv_nmos w=8.5u l=0.13u ng=2 as=1.62p ad=2.89p ps=9.26u pd=18.36u
+XMlp lg ck vdd vdd sg13_lv_pmos w=17u l=0.13u ng=4 as=3.23p ad=4.5p ps=20.2u pd=30u
+Cck_root ck 0 8.8f
+Cck_route ck 0 26f
+
 Vc hi 0 {vdd}
 Rc5 hi c5 1k
 Rclo clo 0 1k
@@ -36,18 +44,29 @@ Rsel ss sel 1k
 Ven en 0 0
 Xcd0 ckd0 ck sel en phis0 phib0 cmpck0 vdd 0 clock_driver
 Xcd1 ckd1 ck sel en phis1 phib1 cmpck1 vdd 0 clock_driver
+* sampler and comparator replicas on each clock driver
+* Each replica has the gate area that the real blocks hang on the driver's outputs: PHI_S the 20 um
+* top-plate short and two 1 um CM switches, PHI_B 67.5 um of NMOS (input switches and decode) and
+* 8.9 um of PMOS, CMPCK the comparator's 1/2 um clock inverter and two 0.6 um precharge PMOS.
+* The wires are the channel's floorplan estimates.
 .subckt loads phis phib cmpck vdd
-XMs cm phis top 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMb vin phib bot 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMdn dx phib 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMdp dx phib vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMcn cx cmpck 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XMcp cx cmpck vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XMs cm phis top 0 sg13_lv_nmos w=22u l=0.13u ng=4 as=4.55p ad=2.86p ps=29.8u pd=13.04u
+XMb vin phib bot 0 sg13_lv_nmos w=62u l=0.13u ng=16 as=11.4p ad=10.5p ps=82.6u pd=73.3u
+XMdn dx phib 0 0 sg13_lv_nmos w=5.5u l=0.13u ng=2 as=1.87p ad=1.05p ps=12.36u pd=5.76u
+XMdp dx phib vdd vdd sg13_lv_pmos w=8.9u l=0.13u ng=4 as=2.36p ad=1.69p ps=15.8u pd=10.58u
+XMcn cx cmpck 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcp cx cmpck vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 as=0.86p ad=0.61p ps=6.88u pd=3.52u
 Vcm cm 0 0.25
 Vin vin 0 0.25
 Ctop top 0 400f
 Cbot bot 0 400f
+Cwphis phis 0 3.4f
+Cwphib phib 0 18.6f
+Cwcmpck cmpck 0 3.4f
 .ends loads
+* pair outputs to the clock drivers, 25 um of Metal3 each
+Cw_ckd0 ckd0 0 4.6f
+Cw_ckd1 ckd1 0 4.6f
 Xld0 phis0 phib0 cmpck0 vdd loads
 Xld1 phis1 phib1 cmpck1 vdd loads
 
@@ -118,9 +137,9 @@ meas tran slew find rate at=$&tcross > /dev/null
 let found = tcross gt before
 set slew = "$&slew"
 set found = "$&found"
-noise v(xrx.da, xrx.db) vclkp dec 5 1e7 1e12
+noise v(xrx.da, xrx.db) vclkp dec 3 1e7 1e12
 let sigma = onoise_total
-echo "stage 0 = $&sigma $slew $found"
+echo "stage both 0 = $&sigma $slew $found"
 
 * the other stages: output node and held input node; the receiver's edges come before CK falls
 set outputs = ( xrx.s1 xrx.s2 xrx.s3 ck xpair.x0_n1 xpair.x0_n2 xpair.x0_n3 ckd0 xcd0.cb xcd0.ci xcd0.s2 xcd0.q phis0 )
@@ -146,9 +165,13 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13
   set found = "$&found"
   alter rf{$index} = 1
   alter vf{$index} dc = level
-  noise v({$out}) vf{$index} dec 5 1e7 1e12
+  noise v({$out}) vf{$index} dec 3 1e7 1e12
   let sigma = onoise_total
-  echo "stage $index = $&sigma $slew $found"
+  if $index le 4
+    echo "stage both $index = $&sigma $slew $found"
+  else
+    echo "stage 0 $index = $&sigma $slew $found"
+  end
   alter rf{$index} = 1e9
 end
 .endc

@@ -11,8 +11,15 @@ Vhalf hv 0 {vdd/2}
 * 100 ps clock source through 500 ohm into an inverter sized like the receiver's output stage
 Vclk sc 0 pulse({vdd} 0 {start} {edge} {edge} {per/2-edge} {per})
 Rclk sc ckin 500
-XMdn ck ckin 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdp ck ckin vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMdn ck ckin 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 as=1.71p ad=3.06p ps=10.14u pd=19.36u
+XMdp ck ckin vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=3.42p ad=4.77p ps=21.42u pd=32.36u
+
+* routed logic's clock root on CK, as in spice/conversion_control.sp, and the floorplan's CK route
+* (inv_16 root pin 43.5 fF and 8.8 fF of wire in the routed logic, 300 um of Metal5 at the top level)
+XMln lg ck 0 0 sg13_lv_nmos w=8.5u l=0.13u ng=2 as=1.62p ad=2.89p ps=9.26u pd=18.36u
+XMlp lg ck vdd vdd sg13_lv_pmos w=17u l=0.13u ng=4 as=3.23p ad=4.5p ps=20.2u pd=30u
+Cck_root ck 0 8.8f
+Cck_route ck 0 26f
 
 * one code bus for both lines, a binary counter of fine codes and then of wide codes
 * A code changes 1.25 ns after a falling CK edge, once that edge has left both lines. Fine code k is
@@ -47,9 +54,9 @@ Rrg rg range 1k
 
 Xpair ck out0 out1 code5 code4 code3 code2 code1 code0 code5 code4 code3 code2 code1 code0 range vdd 0 delay_pair
 
-* clock-driver input replicas, each behind the route from the pair
+* clock-driver input replicas, each behind the pair's 25 um Metal3 route to its clock driver
 .subckt driver_input in vdd
-Cw in 0 3f
+Cw in 0 4.6f
 XMn cb in 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMp cb in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Ccb cb 0 1f
@@ -60,8 +67,43 @@ Xld1 out1 vdd driver_input
 .save v(ck) v(out0) v(out1) v(hv)
 .tran 20p {tstop} 0 200p
 
+* tolerance windows
+* Each measured falling edge runs at tight tolerances from 0.45 ns before CK falls until both
+* outputs are past 30 % of the supply, and the rest of the run at loose ones. The loose steps
+* before an edge can be 200 ps long, hence the early start. Against tight tolerances throughout,
+* the delays stay within a few tenths of a picosecond, where the default ones left up to 1.8 ps
+* of integration error in the fit (model bench, typical).
 .control
-run
+option reltol=1e-3 trtol=20
+let first = 1
+let index = 0
+while index < 128
+  if index < 64
+    let cycle = 2 + index
+  else
+    let code = index - 64
+    let cycle = 67 + 3 * floor(code / 2) + code - 2 * floor(code / 2)
+  end
+  let opening = 0.2e-9 + (cycle + 0.5) * 3.333e-9 - 0.45e-9
+  let closing = opening + 2e-9
+  stop when time > $&opening
+  if first
+    run
+    let first = 0
+    let threshold = v(hv)[0] * 0.6
+  else
+    resume
+  end
+  delete all
+  option reltol=1e-3 trtol=0.2
+  stop when v(out0) < $&threshold when v(out1) < $&threshold when time > $&opening
+  stop when time > $&closing
+  resume
+  delete all
+  option reltol=1e-3 trtol=20
+  let index = index + 1
+end
+resume
 let finish = 0.2e-9 + 161.5 * 3.333e-9 + 1.5e-9
 if time[length(time) - 1] < finish
   echo "model_lines: the transient ended early"

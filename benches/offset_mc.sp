@@ -47,13 +47,17 @@ Xch0 ckd0 ck sel0 cmpen0 vinp0 vinn0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 Xch1 ckd1 ck sel1 cmpen1 vinp1 vinn1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + refp refn cm cmp1 vdd 0 channel
 
-* logic inputs on CMP0 and CMP1, one inverter and its wire each
+* the routed logic on CMP0 and CMP1, each with its own routed load
 XMl0n cmp0b cmp0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMl0p cmp0b cmp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Cpins0 cmp0 0 22.4f ; eight nand2 inputs less the inverter's gate, routed logic with its SPEF
+Cnet0 cmp0 0 18.1f ; CMP0's wire inside the logic, same SPEF
+Croute0 cmp0 0 5.1f ; 30 um of Metal2 from the comparator to the logic's pin
 XMl1n cmp1b cmp1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMl1p cmp1b cmp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw0 cmp0 0 4f
-Cw1 cmp1 0 4f
+Cpins1 cmp1 0 27.9f
+Cnet1 cmp1 0 23.6f
+Croute1 cmp1 0 5.1f
 
 * comparator output latches start low
 .ic v(cmp0)=0 v(cmp1)=0
@@ -65,6 +69,7 @@ Cw1 cmp1 0 4f
 + v(xch0.xdriver.s1)=0 v(xch0.xdriver.s2)={vdd} v(xch1.xdriver.s1)=0 v(xch1.xdriver.s2)={vdd}
 
 .save v(half) v(cmp0) v(cmp1) v(xch0.phi_s) v(xch1.phi_s) v(xch0.cmpck) v(xch1.cmpck) i(vdd)
++ v(xch0.xcomparator.rst) v(xch1.xcomparator.rst)
 
 .control
 * The input moves with alter on the sources only. A reset or alterparam may reload the
@@ -78,7 +83,15 @@ Cw1 cmp1 0 4f
 * point goes straight to gmin stepping.
 option noopiter
 
-* end a run once both comparators have fired and the supply current has died away
+* end a run once both comparators have decided
+* CMP starts low, so a channel has decided once its CMP or its RST is near the rail. The four
+* stops cover the four pairs of outcomes, and the supply current stop is kept for a run that
+* settles some other way.
+let rail = 0.9 * @vdd[dc]
+stop when v(cmp0) > $&rail when v(cmp1) > $&rail
+stop when v(cmp0) > $&rail when v(xch1.xcomparator.rst) > $&rail
+stop when v(xch0.xcomparator.rst) > $&rail when v(cmp1) > $&rail
+stop when v(xch0.xcomparator.rst) > $&rail when v(xch1.xcomparator.rst) > $&rail
 stop when time > 2.7n when vdd#branch > -3e-5
 
 let lsb = 0.5 / 256

@@ -30,22 +30,25 @@ XM1s2n line1n2 line1n1 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p p
 XM1s2p line1n2 line1n1 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
 
 * comparator clock gates of both clock drivers, as inverters of the same gate area
-XMg0n gate0 ck 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMg0p gate0 ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMg1n gate1 ck 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMg1p gate1 ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMg0n gate0 ck 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMg0p gate0 ck vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMg1n gate1 ck 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMg1p gate1 ck vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 
-* logic input
-XMln logic ck 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMlp logic ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* wire estimates of the top-level CK net and the pair's trunk
-Cwck ck 0 20f
+* routed logic's clock root, the floorplan's CK route (300 um of Metal5) and the pair's trunk
+XMln logic ck 0 0 sg13_lv_nmos w=8.5u l=0.13u ng=2 as=1.62p ad=2.89p ps=9.26u pd=18.36u
+XMlp logic ck vdd vdd sg13_lv_pmos w=17u l=0.13u ng=4 as=3.23p ad=4.5p ps=20.2u pd=30u
+Cck_root ck 0 8.8f
+Cck_route ck 0 26f
 Cwtrunk ck 0 6f
 
 * No operating point, so every node starts at 0 V.
 * The run covers the supply at 90 % (0.9 us), the 500 ns start-up bound and about 30 cycles more.
 .save v(ck) v(vdd) v(rail)
+
+* The default relative tolerance moves the start-up by about one cycle (97.3 against 100.6 ns at
+* slow_cold) against 1e-4, far inside its 500 ns bound, for half the CPU time.
+.option reltol=1e-3
 .tran 20p 1.5u 0 200p uic
 
 .control

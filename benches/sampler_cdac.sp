@@ -26,10 +26,13 @@ Vphib phib_source 0 PWL(0 {vdd} 3.15n {vdd} 3.19n 0)
 Rphis phis_source phi_s 200
 Rphib phib_source phi_b 200
 
-* UP6 from a logic output inverter, rising at 4.5 ns
-Vup6 up6_source 0 PWL(0 {vdd} 4.5n {vdd} 4.53n 0)
-XMupn up6 up6_source 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMupp up6 up6_source vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* UP6 from the logic's output inverter, rising at 4.5 ns
+* The inverter's input gets the 20 ps ramp of the d_cosim output bridge, and UP6 carries the
+* Metal2 route from the logic's pin to the group 6 switch driver.
+Vup6 up6_source 0 PWL(0 {vdd} 4.5n {vdd} 4.52n 0)
+XMupn up6 up6_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMupp up6 up6_source vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cw_up6 up6 0 10.1f
 
 * offset trim pins, static CMOS levels through 1 kohm, set per run below
 Vofs4 ofs4_source 0 0

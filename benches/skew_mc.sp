@@ -6,7 +6,7 @@
 
 .param per=3.333n start=0.2n edge=100p
 .param change={start+3*per+0.3n}
-.param tstop={start+6.5*per+1.6n}
+.param tstop={start+6.5*per+2.4n}
 
 Vdd vdd 0 {vdd}
 Vhalf hv 0 {vdd/2}
@@ -24,10 +24,12 @@ Ccn snc clkn 100p
 
 Xrx clkp clkn ck vdd 0 clock_receiver
 
-* logic input on CK
-XMln lg ck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMlp lg ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Clg lg 0 2f
+* routed logic's clock root on CK, as in spice/conversion_control.sp, and the floorplan's CK route
+* (inv_16 root pin 43.5 fF and 8.8 fF of wire in the routed logic, 300 um of Metal5 at the top level)
+XMln lg ck 0 0 sg13_lv_nmos w=8.5u l=0.13u ng=2 as=1.62p ad=2.89p ps=9.26u pd=18.36u
+XMlp lg ck vdd vdd sg13_lv_pmos w=17u l=0.13u ng=4 as=3.23p ad=4.5p ps=20.2u pd=30u
+Cck_root ck 0 8.8f
+Cck_route ck 0 26f
 
 * line 0 at wide code 32 throughout
 Vc0 c0hi 0 {vdd}
@@ -58,23 +60,36 @@ Xcd0 out0 ck sel0 en phis0 phib0 cmpck0 vdd 0 clock_driver
 Xcd1 out1 ck sel1 en phis1 phib1 cmpck1 vdd 0 clock_driver
 
 * sampler and comparator replicas on each clock driver
-* Both top-plate switches are one 8 um device and both input switches one 16 um device.
+* Each replica has the gate area that the real blocks hang on the driver's outputs: PHI_S the 20 um
+* top-plate short and two 1 um CM switches, PHI_B 67.5 um of NMOS (input switches and decode) and
+* 8.9 um of PMOS, CMPCK the comparator's 1/2 um clock inverter and two 0.6 um precharge PMOS.
+* The wires are the channel's floorplan estimates.
 .subckt loads phis phib cmpck vdd
-XMs cm phis top 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMb vin phib bot 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMdn dx phib 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMdp dx phib vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMcn cx cmpck 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XMcp cx cmpck vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XMs cm phis top 0 sg13_lv_nmos w=22u l=0.13u ng=4 as=4.55p ad=2.86p ps=29.8u pd=13.04u
+XMb vin phib bot 0 sg13_lv_nmos w=62u l=0.13u ng=16 as=11.4p ad=10.5p ps=82.6u pd=73.3u
+XMdn dx phib 0 0 sg13_lv_nmos w=5.5u l=0.13u ng=2 as=1.87p ad=1.05p ps=12.36u pd=5.76u
+XMdp dx phib vdd vdd sg13_lv_pmos w=8.9u l=0.13u ng=4 as=2.36p ad=1.69p ps=15.8u pd=10.58u
+XMcn cx cmpck 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcp cx cmpck vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 as=0.86p ad=0.61p ps=6.88u pd=3.52u
 Vcm cm 0 0.25
 Vin vin 0 0.25
 Ctop top 0 400f
 Cbot bot 0 400f
+Cwphis phis 0 3.4f
+Cwphib phib 0 18.6f
+Cwcmpck cmpck 0 3.4f
 .ends loads
+* pair outputs to the clock drivers, 25 um of Metal3 each
+Cw_ckd0 out0 0 4.6f
+Cw_ckd1 out1 0 4.6f
 Xld0 phis0 phib0 cmpck0 vdd loads
 Xld1 phis1 phib1 cmpck1 vdd loads
 
 .save v(ck) v(phis0) v(phis1) v(hv)
+
+* The default relative tolerance moves the skew by under 0.1 ps and the reach by under 2 ps against
+* 1e-4 (seed 1 at slow_cold), far inside the reach, for 40 % less CPU time.
+.option reltol=1e-3
 .tran 20p {tstop} 0 200p
 
 * tolerance windows
@@ -82,11 +97,11 @@ Xld1 phis1 phib1 cmpck1 vdd loads
 * supply, because the default ones leave about half a picosecond of integration error on the skew.
 .control
 let period = 3.333e-9
-let finish = 0.2e-9 + 6.5 * period + 1.6e-9 - 1e-12
+let finish = 0.2e-9 + 6.5 * period + 2.4e-9 - 1e-12
 let first = 1
 foreach cycle 2 4 6
   let opening = 0.2e-9 + ($cycle + 0.5) * period - 0.3e-9
-  let closing = opening + 1.8e-9
+  let closing = opening + 2.4e-9
   stop when time > $&opening
   if first
     run

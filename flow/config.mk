@@ -15,21 +15,21 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # floorplan
 # The power ring needs a core of about 100 um, twice what the logic fills.
-export DIE_AREA      = 0 0 140 140
-export CORE_AREA     = 20 20 120 120
-export MAKE_TRACKS   = $(FLOW_ROOT)/flow/tracks.tcl
-export FASTROUTE_TCL = $(FLOW_ROOT)/flow/fastroute.tcl
+export DIE_AREA       = 0 0 140 140
+export CORE_AREA      = 20 20 120 120
+export MAKE_TRACKS    = $(FLOW_ROOT)/flow/tracks.tcl
+export IO_CONSTRAINTS = $(FLOW_ROOT)/flow/pins.tcl
+export FASTROUTE_TCL  = $(FLOW_ROOT)/flow/fastroute.tcl
 
 # placement
-# Ports are not buffered. An output buffer costs a sixth of logic_delay, and CMP gets only
-# the buffers that the fanout repair needs.
+# Ports are not buffered. An output buffer costs a sixth of logic_delay, and a CMP buffer adds
+# its delay to every decision (pre_cts.tcl sizes the gates on both).
 export PLACE_DENSITY     = 0.60
 export DONT_BUFFER_PORTS = 1
 
 # clock tree
 # The Liberty fanout limit of 8 binds the clock tree too, so the 52 registers need one root
-# and eight leaves. CTS builds every level from the root buffer, and post_cts.tcl then swaps
-# the leaves for buf_4, which saves 0.3 mW of clock power at the same insertion delay.
+# and eight leaves. CTS builds them from buffers, and post_cts.tcl swaps each for an inverter.
 # The stock argument list is replaced to leave out the dummy loads, which only balance skew.
 export CTS_ARGS     = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
                       -distance_between_buffers 100 -buf_list sg13g2_buf_4 -dont_use_dummy_load

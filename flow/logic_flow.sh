@@ -31,12 +31,14 @@ for file in "$FLOW_ODB" "$FLOW_SPEF" "$results/6_final.v"; do
     test -s "$file" || fail "ORFS left no $file"
 done
 
-# timing, one Liberty corner a session
-for corner in slow_1p08V_125C fast_1p32V_m40C; do
-    mkdir -p "$reports/$corner"
-    FLOW_LIBERTY="$platform/lib/sg13g2_stdcell_$corner.lib" FLOW_REPORTS="$reports/$corner" \
-        openroad -no_init -exit "$root/flow/timing.tcl" > "$reports/$corner/timing.log" 2>&1 \
-        || fail "timing at $corner failed, see $reports/$corner/timing.log"
+# timing, one Liberty corner a session, each against its corner's logic_delay
+for corner in slow_1p08V_125C:0.70 fast_1p32V_m40C:0.25; do
+    liberty=${corner%%:*}
+    mkdir -p "$reports/$liberty"
+    FLOW_LIBERTY="$platform/lib/sg13g2_stdcell_$liberty.lib" FLOW_REPORTS="$reports/$liberty" \
+        FLOW_LOGIC_DELAY=${corner##*:} \
+        openroad -no_init -exit "$root/flow/timing.tcl" > "$reports/$liberty/timing.log" 2>&1 \
+        || fail "timing at $liberty failed, see $reports/$liberty/timing.log"
 done
 
 # routing faults

@@ -1,6 +1,7 @@
 """Offset trims and skew calibration of one parameter file on the model, with SNDR before and after."""
 
 import argparse
+import math
 import sys
 
 import numpy as np
@@ -15,6 +16,21 @@ RECORD = 2 * BLOCK
 PHASE = 0.3
 
 
+def check_frequency(frequency, fs=FS):
+    """The model's input frequency, refused at fs/2 and outside (0, fs/2).
+
+    Only the record that the model converts needs it. The loop itself never sees it.
+    """
+    if isinstance(frequency, bool) or not isinstance(frequency, (int, float, np.floating)) \
+            or not math.isfinite(frequency):
+        raise CalibrationError(f"input frequency {frequency!r} is not a number")
+    if frequency == fs / 2:
+        raise CalibrationError(f"input at exactly fs/2 ({fs / 2:.6g} Hz): the skew cost has no gradient there")
+    if not 0 < frequency < fs / 2:
+        raise CalibrationError(f"input frequency {frequency:.6g} Hz is outside (0, fs/2) with fs = {fs:.6g} Hz")
+    return float(frequency)
+
+
 def coherent_frequency(frequency, fs=FS, count=RECORD):
     """The odd bin nearest frequency in a record of count samples, and its exact frequency.
 
@@ -23,7 +39,7 @@ def coherent_frequency(frequency, fs=FS, count=RECORD):
     Section 3.8 of "Timing Skew Calibration for Time Interleaved Analog to Digital Converters"
     shows for a rational fin/fs.
     """
-    calibration.check_frequency(frequency, fs)
+    check_frequency(frequency, fs)
     target = frequency * count / fs
     signal = min(count // 2 - 1, max(1, 2 * round((target - 1) / 2) + 1))
     return signal, signal * fs / count
@@ -51,12 +67,12 @@ def evaluate(parameters, range_name, frequency, seed, blocks=calibration.BLOCKS,
     trim = calibration.trim_offsets(model, rng)
 
     model.code = MID_CODE
-    mu = calibration.step_size(exact, model.line.step_ps)
     skew_before = model.skew_ps()
     first = []
-    steps = calibration.calibrate(model, rng, exact, amplitude_lsb, PHASE, blocks, mu, span,
+    steps = calibration.calibrate(model, lambda: model.record(rng, exact, amplitude_lsb, PHASE), blocks, span,
                                   on_record=lambda block, record: first.append(record) if not block else None)
     before, _ = figures(first[0], exact)
+    held = calibration.held_blocks(steps)
 
     after_record = model.record(rng, exact, amplitude_lsb, PHASE)
     after, residual = figures(after_record, exact)
@@ -72,9 +88,10 @@ def evaluate(parameters, range_name, frequency, seed, blocks=calibration.BLOCKS,
         "trims": trim.codes,
         "trim_means": trim.means,
         "late_threshold_lsb": model.late_lsb,
-        "mu": mu,
         "wide_span_ps": span,
         "steps": steps,
+        "held": len(held),
+        "held_reason": held[-1].held if held else None,
         "code": model.code,
         "pinned": calibration.pinned(steps),
         "skew_before_ps": skew_before,
@@ -98,17 +115,24 @@ def report(result, out=None):
     print(f"# {result['range']} range, input {result['frequency_hz']:.6f} Hz (bin {result['signal_bin']} of "
           f"{RECORD}), seed {result['seed']}", file=out)
     print(f"# offset trims {result['trims'][0]} and {result['trims'][1]}, late decisions below "
-          f"{result['late_threshold_lsb']:.4f} LSB, mu {result['mu']:.1f} codes", file=out)
-    print("# block code e implied_skew_ps d next_code", file=out)
+          f"{result['late_threshold_lsb']:.4f} LSB", file=out)
+    print("# block code e implied_skew_ps resolution_ps mu d next_code", file=out)
     for step in result["steps"]:
-        print(f"# {step.block:3d} {step.code:2d} {step.cost:+.4e} {step.implied_skew_ps:+8.2f} {step.delay:7.3f} "
-              f"{step.next_code:2d}", file=out)
+        if step.held:
+            print(f"# {step.block:3d} {step.code:2d} held: {step.held}", file=out)
+            continue
+        print(f"# {step.block:3d} {step.code:2d} {step.cost:+.4e} {step.implied_skew_ps:+8.2f} "
+              f"{step.resolution_ps:6.2f} {step.mu:8.1f} {step.delay:7.3f} {step.next_code:2d}", file=out)
     print(f"frequency_hz = {result['frequency_hz']:.6f}", file=out)
     print(f"trim0 = {result['trims'][0]}", file=out)
     print(f"trim1 = {result['trims'][1]}", file=out)
     print(f"start_code = {MID_CODE}", file=out)
     print(f"code = {result['code']}", file=out)
     print(f"pinned = {'none' if result['pinned'] is None else result['pinned']}", file=out)
+    print(f"held = {result['held']}", file=out)
+    if result["held"]:
+        print(f"# {result['held']} of {len(result['steps'])} blocks held, the last one with {result['held_reason']}",
+              file=out)
     print(f"skew_before_ps = {result['skew_before_ps']:.2f}", file=out)
     print(f"skew_after_ps = {result['skew_after_ps']:.2f}", file=out)
     print(f"sndr_before_db = {result['sndr_before_db']:.2f}", file=out)

@@ -1,6 +1,8 @@
 """Datasheet of orgel-skew from the last sign-off run and the model."""
 
 import csv
+import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -323,6 +325,49 @@ def power_table(values):
     return "\n".join(lines)
 
 
+# The receiver's VB node holds a 10 x 10 um MIM capacitor, about 150 fF, beside the two coupling
+# capacitors that the divider charges in parallel through the terminations.
+BIAS_CAP_F = 150e-15
+COUPLING_F = (20e-12, 1e-9, 100e-9)
+
+
+def log_figures(path, names):
+    """The 'name = value' lines of a run log, each of which must be there once."""
+    if not path.is_file():
+        raise DatasheetError(f"{path.relative_to(ROOT)} is missing: run `make signoff` first")
+    text = path.read_text(errors="replace")
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(values) != 1:
+            raise DatasheetError(f"{path.relative_to(ROOT)}: {len(values)} lines '{name} = ...', expected one")
+        found[name] = float(values[0])
+    return found
+
+
+def start_up_s(figures, coupling_f):
+    """Time for the bias divider to charge both coupling capacitors from 0 V to the lowest working common mode."""
+    tau = figures["divider_kohm"] * 1e3 * (2 * coupling_f + BIAS_CAP_F)
+    bias, lowest = figures["bias_vdd"], figures["cm_min_vdd"]
+    if not 0 < lowest < bias:
+        raise DatasheetError(f"receiver works down to {lowest:g} VDD, not below its bias at {bias:g} VDD")
+    return tau * math.log(bias / (bias - lowest))
+
+
+def clock_input_table():
+    names = ("cm_min_vdd", "cm_min_v", "divider_kohm", "bias_vdd")
+    lines = ["| Corner | Lowest input common mode | Bias divider | Start-up with " +
+             " | ".join(f"{farad * 1e12:g} pF" if farad < 1e-9 else f"{farad * 1e9:g} nF" for farad in COUPLING_F) + " |",
+             "|---|---|---|" + "---|" * len(COUPLING_F)]
+    for corner in CORNERS:
+        figures = log_figures(run_folder("receiver_cm", corner) / "run.log", names)
+        times = [start_up_s(figures, farad) for farad in COUPLING_F]
+        lines.append(f"| {corner} | {figures['cm_min_v']:.3f} V ({figures['cm_min_vdd']:.3f} VDD) | "
+                     f"{figures['divider_kohm']:.1f} kohm to {figures['bias_vdd']:.3f} VDD | " +
+                     " | ".join(f"{time * 1e6:.2f} us" if time < 1e-3 else f"{time * 1e3:.2f} ms" for time in times) + " |")
+    return "\n".join(lines)
+
+
 def noise_table(parameters):
     lines = ["| Corner | Comparator and kT/C noise, channel 0 (LSB rms) | Sampling-edge jitter (ps rms) | Late below (LSB) |",
              "|---|---|---|---|"]
@@ -421,6 +466,19 @@ The same draw over input frequency, calibrated at each frequency:
 
 A decision that reaches CMP after the capture instant leaves the previous bit in the SR latch, so
 the model treats every residue below the "late" threshold of the table in Noise as such a decision.
+
+## Clock input
+
+CLKP and CLKN are terminated by 50 ohm each to a bias divider at 0.8 VDD. The receiver_cm bench
+drives the clock DC-coupled from 50 ohm a side and steps its common mode down from 0.95 VDD in steps
+of 0.025 VDD. CK holds its duty cycle (47 to 53 %) and its swing down to the common mode of the table,
+and above it up to 0.95 VDD, the highest level run. With the clock AC-coupled the divider charges both
+coupling capacitors from 0 V after power-up, so CK starts once the pins reach that common mode. The
+start-up columns give that time, R (2 C + 150 fF) ln(bias / (bias - lowest)), from the bench's own
+divider figures. The receiver_startup bench, which ramps the supply with 20 pF of coupling, sees CK
+start sooner than the 20 pF column, because the clock's own swing already switches the pair.
+
+{clock_input_table()}
 
 ## Power
 

@@ -18,9 +18,9 @@ BLOCK = 4096
 RANGES = ("fine", "wide")
 LINES = ("0", "1")
 TRIM_CODES = tuple(range(-15, 16))
-CHANNEL_KEYS = ("offset_lsb", "weights_lsb", "trim_step_lsb", "tau_ps", "noise_lsb")
+CHANNEL_KEYS = ("offset_lsb", "weights_lsb", "trim_step_lsb", "tau_ps", "noise_lsb", "jitter_ps")
 TOP_KEYS = ("generator", "corner", "seed", "netlist", "lines", "skew_ps", "channels", "decision",
-            "capture_ns", "jitter_ps", "estimates")
+            "capture_ns", "estimates")
 
 
 class ParameterError(ValueError):
@@ -87,6 +87,7 @@ class Channel:
     trim_step_lsb: float
     tau_ps: float
     noise_lsb: float
+    jitter_ps: float
 
 
 def _channel(value, where):
@@ -102,7 +103,9 @@ def _channel(value, where):
                                 f"{where}.trim_step_lsb", strict=True),
         tau_ps=_at_least(_number(_get(value, "tau_ps", where), f"{where}.tau_ps"), 0, f"{where}.tau_ps"),
         noise_lsb=_at_least(_number(_get(value, "noise_lsb", where), f"{where}.noise_lsb"), 0,
-                            f"{where}.noise_lsb"))
+                            f"{where}.noise_lsb"),
+        jitter_ps=_at_least(_number(_get(value, "jitter_ps", where), f"{where}.jitter_ps"), 0,
+                            f"{where}.jitter_ps"))
 
 
 @dataclass(frozen=True)
@@ -117,8 +120,12 @@ class Parameters:
     decision_input_lsb: np.ndarray
     decision_time_ns: np.ndarray
     capture_ns: float
-    jitter_ps: float
     estimates: tuple
+
+    @property
+    def jitter_ps(self):
+        """The larger of the two channels' sampling-edge jitter."""
+        return max(channel.jitter_ps for channel in self.channels)
 
     def line(self, line, range_name, terms=None):
         """The fitted delay of one line in one range."""
@@ -193,7 +200,6 @@ def parse_parameters(data):
         decision_input_lsb=inputs,
         decision_time_ns=times,
         capture_ns=_at_least(_number(data["capture_ns"], "capture_ns"), 0, "capture_ns", strict=True),
-        jitter_ps=_at_least(_number(data["jitter_ps"], "jitter_ps"), 0, "jitter_ps"),
         estimates=tuple(estimates))
 
 
@@ -371,20 +377,40 @@ class Model:
 
     def record(self, rng, frequency, amplitude_lsb=FULL_SCALE_LSB, phase=0.0, count=BLOCK):
         """Codes of count conversions a channel (shape 2 x count), carrying on in time from the last record."""
-        if not (math.isfinite(frequency) and frequency >= 0 and math.isfinite(amplitude_lsb) and count > 0):
-            raise ValueError("a record needs a finite frequency, a finite amplitude and at least one sample")
-        omega = 2 * math.pi * frequency
-        index = self.start + np.arange(count)
-        self.start += count
-        jitter = self.parameters.jitter_ps * 1e-12
+        return self.record_tones(rng, [(frequency, amplitude_lsb, phase)], count)
+
+    def record_tones(self, rng, tones, count=BLOCK):
+        """Codes of an input that is a sum of (frequency, amplitude in LSB, phase) tones."""
+        inputs = self.sample(rng, tones, count)
         codes = np.empty((2, count), dtype=np.int64)
         for number, channel in enumerate(self.parameters.channels):
-            instants = (2 * index + number) * TS + rng.normal(0.0, jitter, count)
-            if number:
-                instants += self.skew_ps() * 1e-12
-            pole = 1 / (1 + 1j * omega * channel.tau_ps * 1e-12)
-            inputs = amplitude_lsb * abs(pole) * np.sin(omega * instants + phase + np.angle(pole))
-            inputs += rng.normal(0.0, channel.noise_lsb, count)
-            codes[number], self.latches[number] = convert(inputs, channel, self.trims[number], self.late_lsb,
+            codes[number], self.latches[number] = convert(inputs[number], channel, self.trims[number], self.late_lsb,
                                                           self.latches[number])
         return codes
+
+    def sample(self, rng, tones, count=BLOCK):
+        """Each channel's input in LSB at its own sampling instants (2 x count), before the quantizer.
+
+        Every tone passes through the channel's own tracking pole, so a channel with the longer
+        time constant holds the input of about tau earlier and seems to sample that much early.
+        """
+        tones = [tuple(float(value) for value in tone) for tone in tones]
+        if not tones or count <= 0 or any(len(tone) != 3 for tone in tones):
+            raise ValueError("a record needs at least one (frequency, amplitude, phase) tone and one sample")
+        for frequency, amplitude, phase in tones:
+            if not (math.isfinite(frequency) and frequency >= 0 and math.isfinite(amplitude) and math.isfinite(phase)):
+                raise ValueError("every tone needs a finite frequency of at least 0, a finite amplitude and phase")
+        index = self.start + np.arange(count)
+        self.start += count
+        inputs = np.empty((2, count))
+        for number, channel in enumerate(self.parameters.channels):
+            instants = (2 * index + number) * TS + rng.normal(0.0, channel.jitter_ps * 1e-12, count)
+            if number:
+                instants += self.skew_ps() * 1e-12
+            inputs[number] = 0.0
+            for frequency, amplitude, phase in tones:
+                omega = 2 * math.pi * frequency
+                pole = 1 / (1 + 1j * omega * channel.tau_ps * 1e-12)
+                inputs[number] += amplitude * abs(pole) * np.sin(omega * instants + phase + np.angle(pole))
+            inputs[number] += rng.normal(0.0, channel.noise_lsb, count)
+        return inputs

@@ -19,6 +19,8 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--corner", default="slow_cold", help="corner of a run outside signoff")
     parser.add_argument("--seed", type=int, help="mismatch seed of a draw outside signoff")
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help="outside signoff, simulate CELL from PATH in place of spice/CELL.sp")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or
@@ -28,6 +30,8 @@ def main(argv=None):
     request = [arguments.mode, "--out", str(path), "--folder", str(folder / "runs"), "--corner", arguments.corner]
     if arguments.seed is not None:
         request += ["--seed", str(arguments.seed)]
+    for entry in arguments.netlist:
+        request += ["--netlist", entry]
     if parameters.main(request):
         return 1
 
@@ -48,6 +52,7 @@ def main(argv=None):
     print(f"sndr_db = {result['sndr_db']:.3f}")
     print(f"sfdr_db = {result['sfdr_db']:.3f}")
     print(f"residual_skew_ps = {result['residual_skew_ps']:.3f}")
+    print(f"held_blocks = {result['held']}")
     print(f"late_threshold_lsb = {result['late_threshold_lsb']:.4f}")
     return 0
 

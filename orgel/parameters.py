@@ -28,7 +28,7 @@ RANGES = ("fine", "wide")
 CHANNEL_LEVEL = 16.0
 CHANNEL_FIRST = 2.4e-9
 DECISIONS = 5
-CHANNEL_MOVES = tuple(CHANNEL_FIRST + 4.5 * PERIOD + 1.5e-9 * count for count in range(1, 6))
+CHANNEL_MOVES = tuple(CHANNEL_FIRST + 4.5 * PERIOD + 0.3e-9 + 1.5e-9 * count for count in range(1, 6))
 CHANNEL_SECOND = CHANNEL_MOVES[-1] + 3.6e-9
 
 # A reading counts as settled when the top plates move by less than this in its last 150 ps. Some
@@ -74,7 +74,7 @@ def compose(deck, setting, params):
         return f"{title}\n{header}\n{cells}\n{corners.inline(body)}\n"
     if not EXTRACTED.is_file():
         raise ParameterError(f"{EXTRACTED.relative_to(ROOT)} is missing; run make extracted")
-    netlists = {"delay_pair": EXTRACTED}
+    netlists = {"delay_pair": EXTRACTED, **setting.get("netlists", {})}
     return f"{title}\n{corners.header(setting['corner'], setting['seed'])}{corners.inline(body, netlists)}\n"
 
 
@@ -149,12 +149,16 @@ def first(edges, after, before, what):
 
 
 def clock_falls(time, clock, level, cycles):
-    """The falling CK edge in the middle of each given cycle."""
+    """The falling CK edge in the middle of each given cycle.
+
+    The receiver with the routed clock root on CK falls up to 0.6 ns after the bench clock at
+    slow_cold (model_mc, seed 9), so the edge is looked for until 1.2 ns after it.
+    """
     edges = crossings(time, clock, level, -1)
     result = []
     for cycle in cycles:
         expected = START + (cycle + 0.5) * PERIOD
-        result.append(first(edges, expected - 0.4e-9, expected + 0.6e-9, f"CK fall of cycle {cycle}"))
+        result.append(first(edges, expected - 0.4e-9, expected + 1.2e-9, f"CK fall of cycle {cycle}"))
     return result
 
 
@@ -206,7 +210,8 @@ def clock_draw(setting, ranges):
         phases = [first(crossings(time, waves[name], level, -1), edge, edge + PERIOD, f"{name} fall")
                   for name in ("phis0", "phis1")]
         skew[kind] = 1e12 * (phases[1] - phases[0])
-    return lines, skew, jitter_from(text, "model_clock"), low_phase(time, waves["ck"], level)
+    jitter = [jitter_from(text, "model_clock", channel) for channel in (0, 1)]
+    return lines, skew, jitter, low_phase(time, waves["ck"], level)
 
 
 def low_phase(time, clock, level):
@@ -308,31 +313,45 @@ def channels_run(setting, count):
     return [convert(folder / f"model_channel{index}.txt") for index in range(count)]
 
 
-def noise_run(setting):
-    text, _ = simulate("model_noise.sp", setting)
-    tau = printed(text, "tau_s")
-    sampled = printed(text, "ktc_v")
-    density = printed(text, "comparator_density_v2hz")
-    if not 10e-12 < tau < 500e-12:
-        raise ParameterError(f"tracking time constant {tau * 1e12:.1f} ps")
-    return tau, sampled, density
+def noise_run(setting, count):
+    """Each channel's tracking time constant, kT/C voltage and comparator density, from its own devices."""
+    text, _ = simulate("model_noise.sp", setting, {"channels": count})
+    figures = []
+    for channel in range(count):
+        tau = printed(text, f"tau{channel}_s")
+        if not 10e-12 < tau < 500e-12:
+            raise ParameterError(f"channel {channel}: tracking time constant {tau * 1e12:.1f} ps")
+        figures.append({"tau_s": tau, "ktc_v": printed(text, f"ktc{channel}_v"),
+                        "density_v2hz": printed(text, f"comparator{channel}_density_v2hz")})
+    return figures
 
 
 def jitter_run(setting):
     text, _ = simulate("model_jitter.sp", setting)
-    return jitter_from(text, "jitter"), printed(text, "ck_low_s")
+    return jitter_from(text, "model_jitter", 0), printed(text, "ck_low_s")
 
 
-def jitter_from(text, name):
-    """Root sum of the stages' noise over slew, in ps."""
+RECEIVER_STAGES = 5
+CHANNEL_STAGES = 9
+
+
+def jitter_from(text, name, channel):
+    """Root sum of the stages' noise over slew along one channel's sampling edge, in ps.
+
+    The receiver's stages serve both channels, so their lines say 'both'.
+    """
     total = 0.0
-    rows = re.findall(r"^stage (\d+) = (\S+) (\S+) (\S+)", text, re.M)
-    if sorted(int(row[0]) for row in rows) != list(range(14)):
-        raise ParameterError(f"{name}: {len(rows)} stage lines, expected 14")
-    for stage, sigma, slew, found in rows:
+    rows = re.findall(rf"^stage (both|{channel}) (\d+) = (\S+) (\S+) (\S+)", text, re.M)
+    stages = sorted((where, int(stage)) for where, stage, *_ in rows)
+    expected = sorted([("both", stage) for stage in range(RECEIVER_STAGES)] +
+                      [(str(channel), RECEIVER_STAGES + stage) for stage in range(CHANNEL_STAGES)])
+    if stages != expected:
+        raise ParameterError(f"{name}: {len(rows)} stage lines for channel {channel}, expected "
+                             f"{RECEIVER_STAGES + CHANNEL_STAGES}")
+    for where, stage, sigma, slew, found in rows:
         sigma, slew = float(sigma), float(slew)
         if float(found) != 1 or not math.isfinite(sigma) or not abs(slew) > 1e8:
-            raise ParameterError(f"{name} stage {stage}: edge not found or no noise ({sigma}, {slew})")
+            raise ParameterError(f"{name} stage {where} {stage}: edge not found or no noise ({sigma}, {slew})")
         total += (sigma / slew) ** 2
     return 1e12 * math.sqrt(total)
 
@@ -367,16 +386,16 @@ def decision_curve(conversions):
             "latch_ns": delay * 1e9}
 
 
-def channel_figures(conversion, tau, sampled, density):
+def channel_figures(conversion, noise, jitter):
     """The interface's channel entry; noise adds kT/C and the comparator's first stage."""
-    comparator = math.sqrt(density / (2 * conversion["integration_s"])) / conversion["gain"]
-    noise = math.hypot(sampled / LSB, comparator)
+    comparator = math.sqrt(noise["density_v2hz"] / (2 * conversion["integration_s"])) / conversion["gain"]
     return {
         "offset_lsb": conversion["offset_lsb"],
         "weights_lsb": conversion["weights_lsb"],
         "trim_step_lsb": conversion["trim_step_lsb"],
-        "tau_ps": tau * 1e12,
-        "noise_lsb": noise,
+        "tau_ps": noise["tau_s"] * 1e12,
+        "noise_lsb": math.hypot(noise["ktc_v"] / LSB, comparator),
+        "jitter_ps": jitter,
     }
 
 
@@ -391,16 +410,15 @@ def capture_ns(low_s):
 
 def corner_mode(setting):
     lines, skew = lines_corner(setting)
-    tau, sampled, density = noise_run(setting)
+    noise = noise_run(setting, 1)[0]
     conversion = channels_run(setting, 1)[0]
     jitter, low = jitter_run(setting)
-    channel = channel_figures(conversion, tau, sampled, density)
+    channel = channel_figures(conversion, noise, jitter)
     return {
         "lines": lines,
         "skew_ps": skew,
         "channels": [channel, dict(channel)],
         "decision": decision_curve([conversion]),
-        "jitter_ps": jitter,
         "ck_low_s": low,
         "notes": [
             "nominal: both channels and both clock drivers are the same schematic, so channel 0 was "
@@ -414,14 +432,13 @@ def corner_mode(setting):
 
 def draw_mode(setting, ranges):
     lines, skew, jitter, low = clock_draw(setting, ranges)
-    tau, sampled, density = noise_run(setting)
+    noise = noise_run(setting, 2)
     conversions = channels_run(setting, 2)
     return {
         "lines": lines,
         "skew_ps": skew,
-        "channels": [channel_figures(c, tau, sampled, density) for c in conversions],
+        "channels": [channel_figures(*figures) for figures in zip(conversions, noise, jitter)],
         "decision": decision_curve(conversions),
-        "jitter_ps": jitter,
         "ck_low_s": low,
         "notes": [
             "offsets come from a conversion of zero input with bits 2 to 0 and the trim searching, "
@@ -430,8 +447,9 @@ def draw_mode(setting, ranges):
             "weights and trim steps are top-plate steps over the top plates' response to a 16 LSB input",
             "the decision curve is fitted to every decision of both conversions: the latch's own time plus "
             "the SR latch's delay to CMP from the decisions that flipped it",
-            "tau_ps and noise_lsb come from .ac and .noise of one sampler and comparator at this seed, "
-            "shared by both channels",
+            "each channel's tau_ps and noise_lsb come from .ac and .noise of its own sampler and comparator "
+            "instances at this seed, and its jitter_ps from .noise along its own line and clock driver "
+            "after the shared receiver",
         ],
     }
 
@@ -455,6 +473,8 @@ def check(result):
     for channel in result["channels"]:
         if len(channel["weights_lsb"]) != 7:
             raise ParameterError("a channel has not seven weights")
+        if not channel["jitter_ps"] >= 0 or not channel["tau_ps"] > 0:
+            raise ParameterError("a channel has no jitter or no tracking time constant")
     if len(result["decision"]["input_lsb"]) != len(result["decision"]["time_ns"]):
         raise ParameterError("decision curve lengths differ")
 
@@ -480,8 +500,16 @@ def settings(arguments):
         raise ParameterError("draw mode needs a seed")
     folder = Path(arguments.folder) if arguments.folder else Path(default)
     folder.mkdir(parents=True, exist_ok=True)
+    netlists = {}
+    for entry in arguments.netlist:
+        cell, _, path = entry.partition("=")
+        if not cell or not path or not Path(path).is_file():
+            raise ParameterError(f"--netlist takes CELL=PATH of an existing file, not {entry!r}")
+        if signoff:
+            raise ParameterError("--netlist is for runs outside signoff, whose netlist is signoff's own")
+        netlists[cell] = Path(path).resolve()
     return {"signoff": signoff, "corner": name, "seed": seed, "process": table[name]["process"],
-            "folder": folder.resolve(), "cpu": {}}
+            "folder": folder.resolve(), "cpu": {}, "netlists": netlists}
 
 
 def main(argv=None):
@@ -492,6 +520,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="mismatch seed of a plain run")
     parser.add_argument("--folder", help="run folder, default build/parameters/MODE_CORNER[_seedN]")
     parser.add_argument("--ranges", default="wide", help="draw mode: wide, fine or wide,fine")
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help="outside signoff, simulate CELL from PATH in place of spice/CELL.sp")
     arguments = parser.parse_args(argv)
     try:
         setting = settings(arguments)
@@ -513,8 +543,7 @@ def main(argv=None):
             "decision": measured["decision"],
             "ck_low_ns": measured["ck_low_s"] * 1e9,
             "capture_ns": capture_ns(measured["ck_low_s"]),
-            "jitter_ps": measured["jitter_ps"],
-            "estimates": ["jitter_ps", "channels.noise_lsb"],
+            "estimates": ["channels.jitter_ps", "channels.noise_lsb"],
             "notes": measured["notes"],
             "cpu_s": {name: round(seconds, 2) for name, seconds in setting["cpu"].items()},
         }

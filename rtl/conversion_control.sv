@@ -4,7 +4,7 @@
 // cycle 4 to cycle 11 and then hands its code to D, which VALID marks for the next three cycles.
 // After reset a channel stays idle until it reaches its own cycle 0, so the first word is channel 0.
 // The comparator decisions arrive late in the cycle, so the registers that take them are enabled
-// by the groups already decided and see CMP through as little logic as possible.
+// by the groups already decided and see CMP through one NAND with their enable and one more gate.
 
 module conversion_control (
     input  logic       CK,
@@ -55,6 +55,7 @@ module conversion_control (
     logic [1:0]      cmpen;
     logic [1:0]      load;
     logic [1:0]      window;
+    logic [1:0]      last_n;
     logic            loaded;
     logic [1:0][6:0] up;
     logic [1:0][6:0] dn;
@@ -69,11 +70,11 @@ module conversion_control (
         logic       armed;
         logic [6:0] decided;
 
-        // Synthesis keeps these nets, so that each group register gets CMP through one small
-        // mux next to its D pin instead of deep inside the enable logic.
-        (* keep *) logic [6:0] take;
-        (* keep *) logic [6:0] up_held;
-        (* keep *) logic [6:0] dn_held;
+        logic [6:0] take;
+        logic [6:0] up_hold_n;
+        logic [6:0] dn_hold;
+        logic [6:0] up_next;
+        logic [6:0] dn_next;
 
         // this channel's cycle now and after the coming edge
         assign current = (cycle >= 4'd12 - SHIFT) ? cycle - (4'd12 - SHIFT) : cycle + SHIFT;
@@ -105,20 +106,34 @@ module conversion_control (
         assign decided = up[k] | dn[k];
         assign take    = {cmpen[k] && !decided[6], decided[6:1] & ~decided[5:0]};
 
-        // load clears the groups at the edge into cycle 11. A channel that is not armed never
-        // sets a group, so it needs no clear of its own.
-        assign up_held = load[k] ? '0 : up[k];
-        assign dn_held = load[k] ? '0 : dn[k];
+        // A taken group gets UP = CMP and DN = !CMP, and any other keeps its value until load
+        // clears it at the edge into cycle 11. A channel that is not armed never sets a group, so
+        // it needs no clear of its own.
+        assign up_hold_n = ~(~take & ~{7{load[k]}} & up[k]);
+        assign dn_hold   = take | (~{7{load[k]}} & dn[k]);
+
+        for (genvar j = 0; j < 7; j++) begin : group
+            conversion_control_capture capture (
+                .cmp      (cmp[k]),
+                .take     (take[j]),
+                .up_hold_n(up_hold_n[j]),
+                .dn_hold  (dn_hold[j]),
+                .up_next  (up_next[j]),
+                .dn_next  (dn_next[j])
+            );
+        end
 
         always_ff @(posedge CK or negedge reset_n) begin
             if (!reset_n) begin
                 up[k] <= '0;
                 dn[k] <= '0;
             end else begin
-                up[k] <= (take & {7{cmp[k]}}) | (~take & up_held);
-                dn[k] <= (take & {7{!cmp[k]}}) | (~take & dn_held);
+                up[k] <= up_next;
+                dn[k] <= dn_next;
             end
         end
+
+        conversion_control_last last (.cmp(cmp[k]), .load(load[k]), .last_n(last_n[k]));
 
         // load is registered at the edge into cycle 10 for the edge into cycle 11, so it reaches
         // the group registers straight from a flip-flop.
@@ -140,22 +155,34 @@ module conversion_control (
     // code output
     // D and CHAN load at cycle 11 and VALID follows one edge later, so a reader that takes D on
     // either edge of VALID sees a settled word.
+    logic [6:0] word;
+    logic       lsb;
+
     always_ff @(posedge CK or negedge reset_n) begin
         if (!reset_n) begin
-            D     <= '0;
+            word  <= '0;
             CHAN  <= 1'b0;
             VALID <= 1'b0;
         end else begin
             if (load[0]) begin
-                D    <= {up[0], cmp[0]};
+                word <= up[0];
                 CHAN <= 1'b0;
             end else if (load[1]) begin
-                D    <= {up[1], cmp[1]};
+                word <= up[1];
                 CHAN <= 1'b1;
             end
             VALID <= |window;
         end
     end
+
+    // The last decision goes to D[0] through each channel's last_n and one more gate. An enable
+    // flop would put two muxes in that path. The loads of the two channels never coincide.
+    always_ff @(posedge CK or negedge reset_n) begin
+        if (!reset_n) lsb <= 1'b0;
+        else          lsb <= ~(last_n[0] & last_n[1] & ~(!load[0] && !load[1] && lsb));
+    end
+
+    assign D = {word, lsb};
 
     assign {SEL1, SEL0}     = sel;
     assign {CMPEN1, CMPEN0} = cmpen;
@@ -165,3 +192,40 @@ module conversion_control (
     assign DN1 = dn[1];
 
 endmodule
+
+// CMP gates of one SAR group register
+// CMP meets one NAND with take, and a NAND for UP and an AND for DN with the hold terms follow.
+// Synthesis keeps these modules whole. Flattened, take merges into a wider gate on CMP, the hold
+// terms add a level after it, and the CMP nets get fanout buffers. This way each CMP port drives
+// eight NAND2 inputs.
+// verilator lint_off DECLFILENAME
+(* keep_hierarchy *)
+module conversion_control_capture (
+    input  logic cmp,
+    input  logic take,
+    input  logic up_hold_n,
+    input  logic dn_hold,
+    output logic up_next,
+    output logic dn_next
+);
+
+    logic taken_n;
+
+    assign taken_n = ~(cmp & take);
+    assign up_next = ~(taken_n & up_hold_n);
+    assign dn_next = taken_n & dn_hold;
+
+endmodule
+
+// CMP gate of D[0], a NAND with the channel's load
+(* keep_hierarchy *)
+module conversion_control_last (
+    input  logic cmp,
+    input  logic load,
+    output logic last_n
+);
+
+    assign last_n = ~(cmp & load);
+
+endmodule
+// verilator lint_on DECLFILENAME

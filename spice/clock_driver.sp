@@ -43,10 +43,13 @@ XMp2p PHI_S Q VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 * PHI_B delay, long-channel stages for at least 100 ps at fast_cold
 XMb1n B1 Q VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMb1p B1 Q VDD VDD sg13_lv_pmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMb2n B2 B1 VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb2p B2 B1 VDD VDD sg13_lv_pmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMb3n PHI_B B2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives about 60 fF of switch gates and decode
-XMb3p PHI_B B2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMb2n B2 B1 VSS VSS sg13_lv_nmos w=0.8u l=0.25u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMb2p B2 B1 VDD VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* PHI_B carries 76 um of switch and decode gates and 110 um of route, about 150 fF. A 1.5/3 um
+* driver let it fall in 330 ps at slow_cold, so the input switches were still on when the CM
+* switches closed, and the channel's gain rose by 0.7 %.
+XMb3n PHI_B B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=0.95p ad=1.7p ps=6.38u pd=11.36u
+XMb3p PHI_B B2 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.9p ad=3.4p ps=11.9u pd=20.68u
 
 * CMPCK = NOT(CK) AND CMPEN as a NOR of CK and NOT CMPEN
 * CK falling to CMPCK counts against the comparator's 1.2 ns, so the NOR's PMOS are 3.2 um and the

@@ -41,12 +41,15 @@ XMx1n T2 S2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 XMx1p T2 S2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMx2n S2 T2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMx2p S2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMi2n S3 S2 VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
-XMi2p S3 S2 VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
-XMj2n T3 T2 VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; matches the S3 load
-XMj2p T3 T2 VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
-XMi3n CK S3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; both lines, both clock drivers, the logic and the trunk
-XMi3p CK S3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMi2n S3 S2 VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+XMi2p S3 S2 VDD VDD sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
+XMj2n T3 T2 VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u ; matches the S3 load
+XMj2p T3 T2 VDD VDD sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
+* CK carries about 130 fF: the pair's trunk, both clock drivers, the routed logic's inv_16 root and
+* 300 um of route. A 4/8 um stage gave 105 ps falls and 130 ps rises at slow_cold, this one 61 and
+* 74 ps (skew_mc, seed 1).
+XMi3n CK S3 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2 as=1.71p ad=3.06p ps=10.14u pd=19.36u
+XMi3p CK S3 VDD VDD sg13_lv_pmos w=18u l=0.13u ng=4 as=3.42p ad=4.77p ps=21.42u pd=32.36u
 
 * wire estimates
 Cw1 DA VSS 1.5f

@@ -6,17 +6,26 @@
 
 * input inverters
 * Wn 0.3 um / Wp 0.6 um at L 0.13 um load each driving net like one small gate (about 1 fF).
-* CK is the exception: the routed logic's clock root is a buf_16, about 17 fF of input, behind about
-* 10 fF of wire from the port, so its inverter is sized to that pin and the wire sits on CK.
-Xni_ck ck_b CK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u
-Xpi_ck ck_b CK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.52p ad=2.12p ps=9.52u pd=14.12u
-Cw_ck_root CK VSS 10f
+* CK is the exception: the routed logic's clock root is an inv_16, 43.5 fF of input at the typical
+* Liberty, behind 8.8 fF of wire from the port, so its inverter has that input (8.5/17 um, 44 fF in
+* a charge measurement at typical) and the wire sits on CK.
+Xni_ck ck_b CK VSS VSS sg13_lv_nmos w=8.5u l=0.13u ng=2 as=1.62p ad=2.89p ps=9.26u pd=18.36u
+Xpi_ck ck_b CK VDD VDD sg13_lv_pmos w=17u l=0.13u ng=4 as=3.23p ad=4.5p ps=20.2u pd=30u
+Cw_ck_root CK VSS 8.8f
 Xni_rst_n rst_n_b RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpi_rst_n rst_n_b RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xni_cmp0 cmp0_b CMP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpi_cmp0 cmp0_b CMP0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xni_cmp1 cmp1_b CMP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpi_cmp1 cmp1_b CMP1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* routed logic on CMP0 and CMP1
+* The capture gates that the routed logic puts on each port (eight nand2 inputs, typical Liberty,
+* less the inverter's own gate) and the port's wire inside the logic, from the flow's SPEF.
+Cpin_cmp0 CMP0 VSS 22.4f
+Cw_cmp0_route CMP0 VSS 18.1f
+Cpin_cmp1 CMP1 VSS 27.9f
+Cw_cmp1_route CMP1 VSS 23.6f
 
 * wire estimates
 Cw_ck ck_b VSS 0.5f
@@ -27,9 +36,10 @@ Cw_cmp1 cmp1_b VSS 0.5f
 * logic
 * The inverted nets enter and leave the logic through ~, so the logic itself works in port
 * polarity and its reset state (every d_cosim output ZERO) gives low ports from the start.
-* The bridges take 1 ps and a 20 ps ramp, so CK to an output is logic_delay plus two inverters.
-Ain_bridge [ck_b rst_n_b cmp0_b cmp1_b]
-+ [ck_d rst_n_d cmp0_d cmp1_d] input_bridge
+* The clock and reset bridges take 1 ps and the output bridge a 20 ps ramp, so CK to an output is
+* logic_delay plus two inverters.
+Ain_bridge [ck_b rst_n_b] [ck_d rst_n_d] input_bridge
+Acapture_bridge [cmp0_b cmp1_b] [cmp0_d cmp1_d] capture_bridge
 Alogic [~ck_d ~rst_n_d ~cmp0_d ~cmp1_d]
 + [~sel0_d ~sel1_d ~cmpen0_d ~cmpen1_d ~up0_6_d ~up0_5_d ~up0_4_d ~up0_3_d ~up0_2_d ~up0_1_d
 + ~up0_0_d ~dn0_6_d ~dn0_5_d ~dn0_4_d ~dn0_3_d ~dn0_2_d ~dn0_1_d ~dn0_0_d ~up1_6_d ~up1_5_d
@@ -45,6 +55,14 @@ Aout_bridge [sel0_d sel1_d cmpen0_d cmpen1_d up0_6_d up0_5_d up0_4_d up0_3_d up0
 + d4_b d3_b d2_b d1_b d0_b valid_b chan_b] output_bridge
 
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+
+* CMP capture
+* The flow times CMP0 and CMP1 as arriving 1.2 ns after CK falls at 53 % duty, which leaves the routed
+* logic capture_margin before the next CK rise for its clock tree and setup. The decisions are
+* delayed by that margin here, so one that the routed logic could not take is late in the run too.
+.param capture_margin={0.47 * 3.333n - 1.2n}
+.model capture_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={capture_margin}
++ fall_delay={capture_margin}
 .model logic_model d_cosim simulation="$ROOT/build/rtl/conversion_control.so" delay={logic_delay}
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 

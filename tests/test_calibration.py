@@ -11,6 +11,7 @@ from orgel.model import Model, parse_parameters
 
 CASE = "tests/cases/model_ideal.json"
 FIN = 3997 * model.FS / 8192
+SPAN = 63 * 4.5
 
 
 @pytest.fixture
@@ -28,6 +29,21 @@ def with_skew(data, skew):
 def block(data, skew=0.0, seed=2, frequency=FIN):
     converter = Model(with_skew(data, skew), "wide")
     return converter.record(np.random.default_rng(seed), frequency)
+
+
+def bin_frequency(frequency):
+    """The nearest bin of an 8192-sample record, so every tone is coherent in a block."""
+    return round(frequency * calibrate.RECORD / model.FS) * model.FS / calibrate.RECORD
+
+
+def run_loop(data, skew, tones, seed=1, blocks=calibration.BLOCKS, range_name="wide"):
+    """The loop from code 32 on the model converting a sum of tones, after the offset trims."""
+    converter = Model(with_skew(data, skew), range_name)
+    rng = np.random.default_rng(seed)
+    calibration.trim_offsets(converter, rng)
+    converter.code = model.MID_CODE
+    steps = calibration.calibrate(converter, lambda: converter.record_tones(rng, tones), blocks)
+    return converter, steps
 
 
 # skew loop
@@ -58,10 +74,20 @@ def test_fine_range_settles(data):
     assert result["code"] in (18, 19)
 
 
-def test_step_size():
-    assert calibration.step_size(24.4e6, 4.5) == pytest.approx(3344, rel=0.01)
+def test_step_size(data):
+    statistics = calibration.block_statistics(block(data))
+    assert calibration.step_size(statistics, 4.5) == pytest.approx(3344, rel=0.02)
     with pytest.raises(CalibrationError, match="run away"):
-        calibration.step_size(24.4e6, -4.5)
+        calibration.step_size(statistics, -4.5)
+
+
+@pytest.mark.parametrize("frequency", [5e6, 10e6, 20e6, 24.4e6])
+def test_first_step_takes_the_loop_gain_of_the_skew_at_any_frequency(data, frequency):
+    # 30 ps at 4.5 ps a code is 6.67 codes, and the first block removes 35 % of it, 2.33 codes
+    tone = [(bin_frequency(frequency), 128.0, 0.3)]
+    firsts = [run_loop(data, 30.0, tone, seed, blocks=1)[1][0] for seed in (1, 2, 3)]
+    assert not any(step.held for step in firsts)
+    assert np.mean([step.delay for step in firsts]) == pytest.approx(model.MID_CODE - 0.35 * 30.0 / 4.5, abs=0.3)
 
 
 @pytest.mark.parametrize("skew, end", [(200.0, 0), (-200.0, 63)])
@@ -136,8 +162,11 @@ def test_noiseless_trim_sits_next_to_the_crossing():
 def test_half_the_rate_is_refused(data):
     with pytest.raises(CalibrationError, match="fs/2"):
         calibrate.evaluate(with_skew(data, 0.0), "wide", model.FS / 2, seed=1)
-    with pytest.raises(CalibrationError, match="no gradient"):
-        calibration.skew_cost(block(data), model.FS / 2)
+    with pytest.raises(calibration.HeldBlock, match="too little gradient in the block"):
+        calibration.block_error(block(data, 30.0, frequency=model.FS / 2), SPAN)
+    converter, steps = run_loop(data, 30.0, [(model.FS / 2, 128.0, 0.3)], blocks=5)
+    assert all(step.held and "too little gradient" in step.held for step in steps)
+    assert converter.code == model.MID_CODE
 
 
 @pytest.mark.parametrize("frequency", [0.0, -1e6, 30e6, math.nan])
@@ -178,36 +207,36 @@ def garble(record, kind):
 ])
 def test_garbled_record_is_refused(data, kind, message):
     record = block(data)
-    calibration.skew_cost(record, FIN)
+    calibration.block_statistics(record)
     with pytest.raises(CalibrationError, match=message):
-        calibration.skew_cost(garble(record, kind), FIN)
+        calibration.block_statistics(garble(record, kind))
 
 
-def test_record_without_input_is_refused(data):
+def test_record_without_input_is_held(data):
     converter = Model(with_skew(data, 0.0), "wide")
     record = converter.record(np.random.default_rng(1), FIN, amplitude_lsb=0.0)
-    with pytest.raises(CalibrationError, match="no input"):
-        calibration.skew_cost(record, FIN)
+    with pytest.raises(calibration.HeldBlock, match="too little gradient in the block.*no input"):
+        calibration.block_error(record, SPAN)
 
 
 @pytest.mark.parametrize("shift", [1, -1])
-@pytest.mark.parametrize("frequency, spread", [(FIN, 2.0), (181 * model.FS / 8192, 40.0)])
+@pytest.mark.parametrize("frequency, spread", [(FIN, 2.0), (bin_frequency(10e6), 5.0), (181 * model.FS / 8192, 40.0),
+                                               (49 * model.FS / 8192, 150.0)])
 def test_record_paired_one_sample_off_is_refused(data, shift, frequency, spread):
-    # one block reads about 0.5 ps rms of noise at 24.4 MHz and 9 ps at 1.1 MHz, where the cost is flatter
-    span = with_skew(data, 0.0).line(1, "wide").span_ps
+    # one block reads about 0.6 ps rms of noise at 24.4 MHz, 9 ps at 1.1 MHz and 40 ps at 0.3 MHz,
+    # where the loop holds, yet a record paired a sample off reads half a period and is refused
     record = block(data, frequency=frequency)
-    cost, skew = calibration.block_error(record, frequency, span)
-    assert abs(skew) < spread
+    assert abs(calibration.block_statistics(record).skew_ps) < spread
     mispaired = [record[0], np.roll(record[1], shift)]
-    with pytest.raises(CalibrationError, match="one sample off"):
-        calibration.block_error(mispaired, frequency, span)
+    with pytest.raises(CalibrationError, match="a sample off") as refusal:
+        calibration.block_error(mispaired, SPAN)
+    assert refusal.type is CalibrationError
 
 
 def test_implied_skew_matches_the_model(data):
-    span = with_skew(data, 0.0).line(1, "wide").span_ps
     for skew in (-60.0, 25.0):
-        costs = [calibration.block_error(block(data, skew, seed), FIN, span)[1] for seed in range(4)]
-        assert np.mean(costs) == pytest.approx(skew, abs=1.0)
+        skews = [calibration.block_error(block(data, skew, seed), SPAN).skew_ps for seed in range(4)]
+        assert np.mean(skews) == pytest.approx(skew, abs=1.0)
 
 
 def test_skew_beyond_the_wide_span_is_refused(data):
@@ -217,8 +246,9 @@ def test_skew_beyond_the_wide_span_is_refused(data):
 
 def test_refusal_sets_no_code(data):
     converter = Model(with_skew(data, 300.0), "wide")
-    with pytest.raises(CalibrationError):
-        calibration.calibrate(converter, np.random.default_rng(1), FIN, model.FULL_SCALE_LSB)
+    rng = np.random.default_rng(1)
+    with pytest.raises(CalibrationError, match="beyond the wide span"):
+        calibration.calibrate(converter, lambda: converter.record(rng, FIN))
     assert converter.code == model.MID_CODE
 
 
@@ -233,10 +263,90 @@ def test_refusal_later_in_the_loop_puts_the_start_code_back(data):
         return codes if len(blocks) < 5 else np.array([codes[0], np.roll(codes[1], 1)])
 
     converter.record = mispaired
-    with pytest.raises(CalibrationError, match="one sample off"):
-        calibration.calibrate(converter, np.random.default_rng(1), FIN, model.FULL_SCALE_LSB)
+    rng = np.random.default_rng(1)
+    with pytest.raises(CalibrationError, match="a sample off"):
+        calibration.calibrate(converter, lambda: converter.record(rng, FIN))
     assert blocks[-1] < model.MID_CODE
     assert converter.code == model.MID_CODE
+
+
+# inputs over the band
+
+@pytest.mark.parametrize("skew, codes", [(30.0, (25, 26)), (-30.0, (38, 39))])
+@pytest.mark.parametrize("frequency", [10e6, 24.4e6, 24.4123457e6])
+def test_middle_and_near_nyquist_inputs_converge(data, frequency, skew, codes):
+    # +-30 ps at 4.5 ps a code wants code 25.3 or 38.7; the last input is not on a bin of the block
+    frequency = frequency if frequency % 1e3 else bin_frequency(frequency)
+    converter, steps = run_loop(data, skew, [(frequency, 128.0, 0.3)])
+    assert not calibration.held_blocks(steps)
+    assert all(step.next_code in codes for step in steps[12:])
+    assert abs(converter.skew_ps()) <= 4.5
+
+
+@pytest.mark.parametrize("frequency", [0.3e6, 24.95e6])
+def test_low_and_nyquist_inputs_hold_the_code(data, frequency):
+    # a full-scale sine carries too little gradient below about 1.8 MHz and within 0.13 MHz of fs/2
+    converter, steps = run_loop(data, 30.0, [(bin_frequency(frequency), 128.0, 0.3)])
+    assert len(calibration.held_blocks(steps)) == len(steps)
+    assert all("too little gradient in the block" in step.held for step in steps)
+    assert not any("sample off" in step.held for step in steps)
+    assert converter.code == model.MID_CODE
+
+
+def test_small_input_is_held_for_its_noise(data):
+    converter, steps = run_loop(data, 30.0, [(FIN, 2.0, 0.3)], blocks=5)
+    assert all("for its noise" in step.held for step in steps)
+    assert converter.code == model.MID_CODE
+
+
+@pytest.mark.parametrize("skew, codes", [(30.0, (25, 26)), (-30.0, (38, 39))])
+@pytest.mark.parametrize("tones", [
+    [(7e6, 60.0, 0.3), (19e6, 60.0, 1.1)],
+    [(3e6, 40.0, 0.3), (11e6, 40.0, 2.0), (23e6, 40.0, 4.0)],
+    # a 20 MHz carrier with 60 % amplitude modulation at 1 MHz
+    [(20e6, 80.0, 0.3), (19e6, 24.0, 0.3), (21e6, 24.0, 0.3)],
+])
+def test_records_of_several_tones_converge(data, tones, skew, codes):
+    tones = [(bin_frequency(frequency), amplitude, phase) for frequency, amplitude, phase in tones]
+    converter, steps = run_loop(data, skew, tones, blocks=40)
+    assert not calibration.held_blocks(steps)
+    assert all(step.next_code in codes for step in steps[25:])
+
+
+def test_two_low_tones_hold_the_code(data):
+    tones = [(bin_frequency(0.2e6), 60.0, 0.3), (bin_frequency(0.5e6), 60.0, 1.0)]
+    converter, steps = run_loop(data, 30.0, tones, blocks=10)
+    assert len(calibration.held_blocks(steps)) == 10
+    assert converter.code == model.MID_CODE
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4, 5, 6])
+def test_loop_leaves_the_code_nearer_zero_skew_at_a_large_carry(data, seed):
+    # a 14 ps carry from code 31 to 32: channel 1 is 3.5 ps early at code 31 and 10.5 ps late at 32
+    codes = np.arange(model.CODES)
+    data["lines"]["1"]["wide"]["delay_ps"] = (450.0 + 4.5 * codes + 9.5 * (codes >= 32)).tolist()
+    converter, steps = run_loop(data, 10.5, [(FIN, 128.0, 0.3)], seed)
+    assert {step.next_code for step in steps[-10:]} == {31, 32}
+    assert converter.code == 31
+    assert converter.skew_ps() == pytest.approx(-3.5)
+
+
+def test_settled_code_takes_the_most_frequent_of_the_last_blocks():
+    def step(code, held=None):
+        return calibration.Step(0, code, 0.0, 0.0, 0.0, 1.0, float(code), code, held)
+    steps = [step(40)] * 5 + [step(31), step(32), step(31), step(31), step(32, "held")] + [step(31), step(32)] * 3
+    assert calibration.settled_code(steps, 32) == 31
+    assert calibration.settled_code(steps[:-1], 31) == 31
+    assert calibration.settled_code([step(20), step(21)], 21) == 21
+    assert calibration.settled_code([step(20, "held")], 33) == 33
+
+
+def test_unequal_bandwidths_are_calibrated_as_skew(data):
+    # channel 1 tracks 20 ps slower, so it holds the input of 20 ps earlier and the loop delays it
+    data["channels"][0]["tau_ps"] = 40.0
+    data["channels"][1]["tau_ps"] = 60.0
+    converter, steps = run_loop(data, 0.0, [(FIN, 128.0, 0.3)])
+    assert all(step.next_code in (36, 37) for step in steps[12:])
 
 
 # command line
@@ -258,6 +368,7 @@ def test_command_prints_its_figures(capsys):
     assert float(figures["sfdr_db"]) > 60
     assert abs(float(figures["residual_skew_ps"])) < 1
     assert figures["pinned"] == "none"
+    assert figures["held"] == "0"
     assert sum(1 for line in lines if line.startswith("#  ")) == calibration.BLOCKS
 
 

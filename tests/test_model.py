@@ -23,9 +23,17 @@ def data():
 
 def ideal_channel(**changes):
     values = dict(offset_lsb=0.0, weights_lsb=np.array(IDEAL_WEIGHTS), trim_step_lsb=0.5, tau_ps=0.0,
-                  noise_lsb=0.0)
+                  noise_lsb=0.0, jitter_ps=0.0)
     values.update(changes)
     return model.Channel(**values)
+
+
+def quiet(data):
+    """No jitter and no input noise in either channel."""
+    for channel in data["channels"]:
+        channel["jitter_ps"] = 0.0
+        channel["noise_lsb"] = 0.0
+    return data
 
 
 def line_delays(codes, first=450.0, weights=WEIGHTS):
@@ -249,25 +257,63 @@ def test_skew_follows_line_one(data):
 @pytest.mark.parametrize("skew", [20.0, -20.0])
 def test_record_samples_at_the_skew(data, skew):
     data["skew_ps"]["wide"] = skew
-    data["jitter_ps"] = 0.0
-    for channel in data["channels"]:
-        channel["noise_lsb"] = 0.0
+    quiet(data)
     converter = Model(parse_parameters(data), "wide")
     codes = converter.record(np.random.default_rng(3), FIN, 120.0)
     assert spectrum.residual_skew_ps(codes[0], codes[1], FIN) == pytest.approx(skew, abs=0.5)
 
 
-def test_wider_bandwidth_samples_later(data):
-    data["jitter_ps"] = 0.0
-    data["channels"][0]["tau_ps"] = 60.0
-    data["channels"][1]["tau_ps"] = 40.0
-    for channel in data["channels"]:
-        channel["noise_lsb"] = 0.0
+@pytest.mark.parametrize("taus", [(60.0, 40.0), (40.0, 60.0)])
+def test_wider_bandwidth_samples_later(data, taus):
+    quiet(data)
+    data["channels"][0]["tau_ps"], data["channels"][1]["tau_ps"] = taus
     converter = Model(parse_parameters(data), "wide")
     codes = converter.record(np.random.default_rng(3), FIN, 120.0)
     omega = 2 * math.pi * FIN
-    expected = (math.atan(omega * 60e-12) - math.atan(omega * 40e-12)) / omega * 1e12
+    expected = (math.atan(omega * taus[0] * 1e-12) - math.atan(omega * taus[1] * 1e-12)) / omega * 1e12
+    assert abs(expected) == pytest.approx(20.0, abs=0.1)
     assert spectrum.residual_skew_ps(codes[0], codes[1], FIN) == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("taus", [(40.0, 65.0), (65.0, 40.0), (50.0, 50.0)])
+def test_each_channel_tracks_through_its_own_pole(data, taus):
+    # At 1 MHz a pole of tau delays the input by tau, so the channel with the longer time constant
+    # holds the input of tau0 - tau1 earlier than the other, and its amplitude drops by (w tau)^2 / 2.
+    quiet(data)
+    data["channels"][0]["tau_ps"], data["channels"][1]["tau_ps"] = taus
+    data["skew_ps"]["wide"] = 7.0
+    converter = Model(parse_parameters(data), "wide")
+    frequency = 163 * model.FS / 8192
+    inputs = converter.sample(np.random.default_rng(1), [(frequency, 120.0, 0.3)])
+    apparent = spectrum.residual_skew_ps(inputs[0], inputs[1], frequency)
+    assert apparent == pytest.approx(7.0 + taus[0] - taus[1], abs=0.01)
+    for channel, tau in zip(spectrum.channel_fits(inputs[0], inputs[1], frequency), taus):
+        assert channel.amplitude == pytest.approx(120.0 / math.hypot(1, 2 * math.pi * frequency * tau * 1e-12),
+                                                  rel=1e-9)
+
+
+def test_each_channel_has_its_own_jitter(data):
+    quiet(data)
+    data["channels"][1]["jitter_ps"] = 2.0
+    converter = Model(parse_parameters(data), "wide")
+    frequency = 3997 * model.FS / 8192
+    inputs = converter.sample(np.random.default_rng(1), [(frequency, 120.0, 0.3)])
+    fits = spectrum.channel_fits(inputs[0], inputs[1], frequency)
+    # a jitter of sigma on a slope of A w leaves A w sigma / sqrt(2) rms
+    slope = 120.0 * 2 * math.pi * frequency * 1e-12
+    assert fits[0].residual_rms < 1e-9
+    assert fits[1].residual_rms == pytest.approx(slope * 2.0 / math.sqrt(2), rel=0.05)
+    assert parse_parameters(data).jitter_ps == 2.0
+
+
+def test_tones_add_up(data):
+    quiet(data)
+    tones = [(1e6, 50.0, 0.1), (7e6, 30.0, 1.2)]
+    both = Model(parse_parameters(data), "wide").sample(np.random.default_rng(1), tones)
+    apart = [Model(parse_parameters(data), "wide").sample(np.random.default_rng(1), [tone]) for tone in tones]
+    assert both == pytest.approx(apart[0] + apart[1], abs=1e-9)
+    with pytest.raises(ValueError):
+        Model(parse_parameters(data), "wide").sample(np.random.default_rng(1), [(1e6, 50.0)])
 
 
 def test_records_repeat_with_the_seed(data):
@@ -287,9 +333,7 @@ def sndr(data, seed=1):
 
 
 def test_quantization_alone(data):
-    data["jitter_ps"] = 0.0
-    for channel in data["channels"]:
-        channel["noise_lsb"] = 0.0
+    quiet(data)
     assert sndr(data).sndr_db == pytest.approx(49.9, abs=0.3)
 
 
@@ -298,9 +342,7 @@ def test_noise_costs_one_decibel(data):
 
 
 def test_three_picoseconds_give_the_image(data):
-    data["jitter_ps"] = 0.0
-    for channel in data["channels"]:
-        channel["noise_lsb"] = 0.0
+    quiet(data)
     data["skew_ps"]["wide"] = 3.0
     measured = sndr(data)
     image = 8192 // 2 - 3997

@@ -25,6 +25,53 @@ through the kit's stock OpenROAD flow (`flow/`). A Python model of both channels
 takes its parameters from short transistor runs and carries the skew calibration and the SNDR rows,
 which need records far longer than a transistor run.
 
+## Floorplan
+
+The wire estimates of the top level and of the channel come from one floorplan of the IP. The
+conversion logic, which is the flow's 140 x 140 um die, sits in the middle. Channel 0 (its array,
+its column of switch drivers, its clock driver and its comparator) lies to the left of the logic and
+channel 1 to the right, each about 110 x 140 um. The drawn delay pair (198 x 81 um) sits above the
+logic and the clock receiver above the pair. Each channel's clock driver, comparator and top-plate
+switches sit together at the array's top corner next to the logic, and its switch drivers form a
+column along the edge that faces the logic, so the logic's pins for a channel sit on the die edge
+facing it.
+
+```
+            +--------------------+
+            |   clock_receiver   |
+        +---+--------------------+---+
+        |        delay_pair          |
+        |   line 0        line 1     |
+  +-----+----+------------------+----+-----+
+  | channel 0|                  |channel 1 |
+  |  drv cmp |   conversion     | cmp drv  |
+  |  array  :|   control        |: array   |
+  |         :|   140 x 140 um   |:         |
+  +----------+------------------+----------+
+     (: switch-driver column facing the logic)
+```
+
+Each route's capacitance uses the stock flow's layer capacitance for ihp-sg13g2 (the
+`set_layer_rc` table of its platform in OpenROAD-flow-scripts): Metal2 0.169 fF/um, Metal3
+0.183 fF/um and Metal5 0.0857 fF/um.
+
+| Net | Route | Capacitance | Where it is carried |
+|---|---|---|---|
+| CK | receiver to the pair, the logic's pin and both clock drivers, Metal5, 300 um | 26 fF | orgel_skew.sp and the clock-path benches |
+| CKD0, CKD1 | pair output to clock driver, Metal3, 25 um | 4.6 fF | orgel_skew.sp, delay_line, skew_mc |
+| PHI_S | clock driver to the top-plate switches, Metal2, 20 um | 3.4 fF | channel.sp and the clock-path replicas |
+| PHI_B | clock driver along the input switches, Metal2, 110 um | 18.6 fF | channel.sp and the clock-path replicas |
+| CMPCK | clock driver to comparator, Metal2, 20 um | 3.4 fF | channel.sp, comparator |
+| TOPP, TOPN | array to comparator, Metal3, 20 um | 3.7 fF each | channel.sp, comparator |
+| CMP0, CMP1 | comparator to the logic's pin, Metal2, 30 um | 5.1 fF | orgel_skew.sp and the comparator decks |
+| UP, DN | logic pin to the farthest switch driver, Metal2, 60 um | 10.1 fF | orgel_skew.sp, the flow's set_load, sampler_cdac |
+| SEL, CMPEN | logic pin to clock driver, Metal2, 30 um | 5.1 fF | orgel_skew.sp, the flow's set_load |
+| VINP, VINN | input trunk to both channels, Metal3, 400 um | 73 fF | orgel_skew.sp |
+
+Inside the logic's die the flow's own SPEF holds the wires. The transistor decks load CMP0, CMP1
+and CK with the routed logic's pin and wire capacitance at the typical Liberty, which
+`spice/conversion_control.sp` carries beside the bridge inverters.
+
 ## Results
 
 Every figure below comes from one whole CI run on a clean clone (commit 5f33d71), simulated by
@@ -155,16 +202,25 @@ seed 15).
 sg13g2_stdcell at 300 MHz, then times the routed design in OpenSTA with the slow and the fast
 Liberty loaded one at a time and a 5 % derate, counts routing DRC, antenna and unrouted nets, and
 reads its power at the typical Liberty with the activity of a gate-level Icarus run of the adc
-bench's stimulus. Its constraints hold every output within logic_delay (0.70 ns at the slow corner)
-of CK, and give CMP0 and CMP1 an input delay of the CK high phase at 53 % duty plus the comparator
-row's 1.2 ns (2.967 ns). To close that input delay each SAR group register takes CMP through one
-gate, the ports are left unbuffered and the clock tree's root is a buf_16. The leaves of the tree
-are cut to buf_4 after CTS, which halved the tree's power.
+bench's stimulus.
 
-The routed logic takes 1.32 mW at the adc bench's activity, against a budget of 0.50 mW, because
-each of its 52 registers draws about 19 uW of clock-pin power at 300 MHz. Clock gates cannot stop
-the registers that drive outputs without breaking logic_delay, so the whole IP misses its 1.5 mW
-goal (twelve steps after the first cut in `runs/attempts/logic_power.md`).
+The constraints come from the floorplan and the transistor benches. Each UP and DN output carries
+its group's switch-driver input, measured by charge in `flow/driver_loads.sp` (4.1 to 9.6 fF at
+fast_cold), plus 10.1 fF of route. SEL and CMPEN carry the clock driver's input inverter and 5.1 fF,
+and D, VALID and CHAN 10 fF. Every output must settle within the corner's logic_delay of CK, 0.70 ns
+at the slow Liberty and 0.25 ns at the fast one, and timing.tcl times each Liberty against its own
+budget. CMP0 and CMP1 are driven by an inv_4 and arrive 1.2 ns after CK falls at 53 % duty
+(2.967 ns after CK rises), so the routed logic has 0.367 ns for its clock tree and setup. The
+transistor benches delay CMP by the same 0.367 ns on its way into d_cosim, so a decision that the
+routed logic could not take is late there too. The pins sit on the die edge that faces their block
+(`flow/pins.tcl`).
+
+Three choices close timing with these loads. Each SAR group register takes CMP through one NAND
+with its enable and one more gate, in small modules that synthesis keeps whole, so each CMP port
+drives exactly eight nand2 inputs and no fanout buffer. Every output register is a _2 flip-flop that
+drives only its port and reaches its other loads through a buf_1. The clock tree is rebuilt from
+inverters after CTS (an inv_16 root and inv_4 leaves), which halves its stages. The root puts
+43.5 fF on CK, which the clock receiver's output stage is sized for.
 
 ## Set-up
 

@@ -348,3 +348,61 @@ stays above its 1.5 mW goal (runs/attempts/logic_power.md).
 about 1 fF, while the routed clock root is a buf_16 behind 10 fF of wire, 26 to 28 fF in all. Its
 input inverter is now sized to that pin and the wire sits on CK. The adc bench then gave 0.67 LSB
 at typical and 0.78 LSB at slow_cold, and 0.81 mW at typical (plain runs, nominal).
+
+## Silicon's loads at the analog and logic boundary
+
+**CK edges doubled under the real clock load.** With the routed logic's clock root, the floorplan's
+300 um of CK route and the real sampler on each clock driver, the receiver's 4/8 um output stage gave
+105 ps falls and 130 ps rises at slow_cold (skew_mc, seed 1), against 52 and 59 ps with the one-gate
+stand-in and the 80 ps budget. The output stage is now 9/18 um behind a 2.6/5.2 um stage, which gives
+61 and 74 ps.
+
+**The flow never timed the fast corner's clock-to-output.** The SDC held every output to 0.70 ns at
+both Liberty corners, while the transistor benches' bridges take logic_delay, 0.25 ns at fast_cold.
+The routed logic reached 0.44 ns there, and 0.27 ns once the real loads went in. timing.tcl now times
+each Liberty against its own corner's budget. An inv_8 root with inv_2 leaves still missed by 9 to
+18 ps, an inv_16 root with inv_4 leaves meets it, and the root's 43.5 fF is what the receiver now
+drives.
+
+**A wide step read -1.24 ps at slow_hot.** The delay_line bench closes each tolerance window once both
+PHI_S are below 40 % of the supply. With the real sampler load PHI_S rises late, and at slow_hot the
+previous rise ended only 1.77 ns before the measured edge, so wide windows that opened 1.8 ns ahead
+closed as they opened and those codes were integrated loosely, 15 to 23 ps off. The close now waits
+for the edge as well, and every window opens 1 ns ahead.
+
+**Loosening delay_line between windows stopped the receiver.** A relative tolerance of 1e-3 between
+the tight windows, and also a truncation factor of 20 there, ended the sweep with a time step too
+small in the receiver at fast_cold and slow_hot. The relative tolerance stays at 1e-4 throughout.
+
+**skew_mc lost the code 63 edge.** The heavier PHI_S load delays the last edge past the end of the
+transient, 1.6 ns after the bench clock's edge. The run now ends 2.4 ns after it.
+
+**The receiver sweep judged a cycle it never ran.** receiver_cm read three cycles of the last
+common-mode level, but the transient ended with that level, so the lowest level always failed. The
+transient now runs one period longer, and reaching the lowest level is an error.
+
+**KLU.** With `.option klu` the adc bench's operating point gave NaN, and skew_mc and offset_mc ran as
+fast as with the default solver, because the PSP model's evaluation, not the matrix, takes the time.
+
+**The flow's CMP structure fell apart.** `(* keep *)` nets did not hold: abc folded the enable into a
+nand3b on CMP, added a buffer and the repairs chained buf_16s (-0.125 ns). The capture gates are now
+small modules kept whole, and pre_cts.tcl starts them from the _1 size, because synthesis and the
+first repairs, which time without wires, grew them to _2 and an inverter on CMP1 to inv_16 (75 fF).
+The D[0] enable flop put a mux, a nor and an a21oi on CMP1, so D[0] is now a plain register behind
+one NAND per channel.
+
+**OpenROAD refused some edits.** `insert_buffer` without names crashed, and `set_dont_touch` on nets
+or cells made the later repairs stop with an error instead of skipping. Buffers are inserted with
+names and the CMP gates are resized before CTS instead. A setup margin of 0.1 ns made the repairs add
+buffers that made timing worse, so it was dropped.
+
+**The driver-load deck failed with floating top plates.** Measuring the switch drivers' input
+capacitance with PHI_S low left the top plates floating and the transient failed. PHI_S is held high.
+
+**The channel's gain rose by 0.7 % at the slow corners.** With the real sampler and its route on
+PHI_B, about 150 fF, the 1.5/3 um PHI_B driver let PHI_B fall in 330 ps at slow_cold. The stronger
+DAC drivers then closed the CM switches while the input switches were still on, so the top plates
+took part of the input twice and full scale moved to 126.6 to 127.7 LSB. A full-scale sine clipped,
+and model_mc fell to 45.0 and 46.0 dB on seeds 39 and 15. The PHI_B driver is now 5/10 um behind a
+0.8/1.6 um stage, PHI_B falls in 133 ps and still follows PHI_S by 209 ps at fast_cold, and the two
+seeds give 48.0 and 48.2 dB.
