@@ -135,8 +135,8 @@ set threshold = "$&threshold"
 
 * 0.5 LSB either side of the threshold, each starting the latch on the opposite side
 * The start is a parameter, so the falling case reloads the deck. A reload draws the same devices
-* again under the same seed, and the operating-point supply current, which moves by about 1e-2
-* between draws, must agree with the first search run to 1e-3.
+* again under the same seed, so the sampler's operating-point leakage on VDD must agree with the
+* first search run's to 1e-3 (it agreed to 1e-5 on seed 1 at slow_cold).
 set wrong = 0
 set worst = 0
 set rising = 0

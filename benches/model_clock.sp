@@ -181,7 +181,7 @@ echo "half_v = $&vh"
 * seed 15 at slow_cold), so each one goes straight to gmin stepping, as in model_jitter.
 set edges = $curplot
 save all
-option noopiter
+option noopiter rshunt=1e9
 let edge = 0.2e-9 + 2.5 * period - 0.4e-9
 let tfall0 = 0
 let tfall1 = 0

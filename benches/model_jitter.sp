@@ -100,7 +100,7 @@ Rf13 f13 xcd0.q 1g
 
 
 .control
-option noopiter
+option noopiter rshunt=1e9
 
 * one sampling edge: CK falls in cycle 1, PHI_S falls after it
 tran 20p 7.8n 0 100p

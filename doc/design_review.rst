@@ -266,3 +266,97 @@ row fail at a corner or under mismatch, or make silicon differ from the simulati
        divider has charged them to about 0.33 V, about 400 ns from a 100 ns ramp at slow_cold.
      - ``receiver_startup`` bench and its row (at most 500 ns at 4 corners).
      - met at 4 corners, 3.6 to 94 ns
+
+Review of the built specification
+----------------------------------
+
+Once every locked row was met, one reviewer read the netlists, benches, model, flow and logic,
+hunting what the benches cannot see, and found the analog and logic boundary benched lighter than
+silicon with almost no timing margin left at slow_cold. The floorplan in the README now sets every
+wire estimate, and each fix below is covered by a row or test in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25 10
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - CMP is benched into one small inverter and 4 fF, while the routed logic puts 20 to 50 fF on it
+       and the SR latch's 1.5 um PMOS drives it alone. With 30 fF more the 0.5 LSB decision at
+       slow_cold takes 1.242 ns against 1.2 ns.
+     - The comparator drives CMP through an output stage of its own (a 7/3 um push-pull from the SR
+       latch's inputs, with the cross-coupled pair only holding the state). Every deck that holds a
+       comparator loads CMP with the routed logic's capture gates and wire from the flow's SPEF and
+       the floorplan's route (57.6 fF on CMP1, the heavier port). The flow's driving cell for CMP is
+       an inv_4.
+     - ``comparator_decision`` at 4 corners; ``comparator_decision_mismatch`` (10 draws at
+       slow_cold, each around its own threshold); ``offset_sigma``; ``model`` and ``model_mc``
+       through the decision curve.
+     - decision met at 4 corners, 0.416 to 1.098 ns (8.5 % margin at slow_cold), 1.087 to
+       1.111 ns over 10 draws; the offset row regressed to 2.12 LSB and is open
+   * - E2
+     - The cosimulated logic takes CMP at the CK edge through a 1 ps bridge, where the routed logic
+       needs it 0.367 ns earlier, so a late decision counts as right in every transistor bench.
+     - CMP0 and CMP1 enter d_cosim through their own bridge, delayed by ``capture_margin``, the
+       margin that the flow's input delay leaves (one parameter in ``spice/conversion_control.sp``).
+     - ``linearity`` and ``linearity_typical`` (adc, 4 corners); ``logic_cosim``.
+     - met at 4 corners, 0.96 to 1.69 LSB
+   * - E3
+     - The DAC lines are timed into 10 fF and simulated with no wire, while each drives a switch
+       driver up to 60 um away; 20 fF of route costs about 90 ps against 22 ps of settling margin
+       and 14 ps of setup slack.
+     - One floorplan sets the flow's set_load (each group's measured switch-driver input plus
+       10.1 fF), the pins and ``orgel_skew.sp``'s route estimates. The DAC's group 6 to 4 drivers are
+       resized. The flow times each Liberty against its own corner's logic_delay, which it had not
+       done at the fast corner (0.44 ns against 0.25 ns), with an inverter clock tree.
+     - ``logic_setup_slack``, ``logic_hold_slack``, ``logic_route``; ``dac_settling`` at 4 corners;
+       ``adc`` at 4 corners.
+     - met: setup slack 0.006 ns (fast) and 0.026 ns (slow), hold 0.124 ns, no violation;
+       settling 637 ps at slow_cold (18 % margin)
+   * - E4
+     - The clock-path benches load PHI_S and PHI_B with an 8 um replica where the sampler has
+       22 um and about 76 um of gate, and CK with one small inverter where the logic's clock root
+       sits.
+     - The delay_line, skew_mc, model_clock, model_jitter and model_lines benches load each clock
+       driver with a replica of the sampler's gate area and wire, and CK with the routed inv_16 root
+       and its route. The receiver's output stage (9/18 um) and the PHI_B driver (5/10 um) are sized
+       for those loads.
+     - ``wide_span``, ``fine_*``, ``insertion_max``, ``insertion_min``, ``duty_cycle`` (4 corners);
+       ``skew_yield`` and ``duty_cycle_mismatch`` (60 draws); ``model_delay_agreement``.
+     - met at 4 corners and 60 draws: insertion at most 1119 ps, duty 47.99 to 50.83 %, model
+       agreement 0.16 to 0.69 ps
+   * - E5
+     - In draw mode the model gives both channels one tracking time constant and one noise figure,
+       and its jitter follows channel 0's path only, so bandwidth mismatch is always zero.
+     - Each channel's own .ac, .noise and clock path in every draw, on its own devices.
+     - ``sndr`` (model_mc, 60 draws); a model test that unequal bandwidths move the apparent skew
+       by tau0 - tau1, in both channel orders.
+     - 48.02 to 48.41 dB on 57 draws in the CI run of c0773d6; three draws' .noise operating
+       points failed there and were fixed after it (plain runs: 48.25 to 48.32 dB)
+   * - E6
+     - The calibration's step and range check use the input frequency that the caller supplies, so
+       a 100 kHz input is refused as mispaired and a 0.3 MHz one wanders.
+     - The step comes from the block's own lag-one correlation. A block with too little gradient
+       is held with a message that names that cause; a cost beyond the wide span is refused as
+       garbled or mispaired.
+     - tests/test_calibration.py: 0.3 MHz and 24.95 MHz held, 10, 24.4 and 24.41 MHz converge from
+       either sign, two and three tones and an AM carrier converge, zero input held, the
+       specification's three tests.
+     - done, 232 tests pass
+   * - E7
+     - Neither the receiver's input common-mode range nor its start-up time against the coupling
+       capacitance is stated.
+     - A bench of the receiver against its input common mode at 4 corners; the datasheet states the
+       range and the start-up time from the divider's own figures.
+     - ``receiver_common_mode`` (at most 0.78 VDD, 4 corners); the datasheet's Clock input section.
+     - met, 0.325 to 0.425 VDD at 4 corners
+   * - E8
+     - The whole CI took 250 to 259 CPU minutes on one machine and 397 on another, far over what a
+       2-core machine can run in 120 minutes.
+     - The whole CI within 150 CPU minutes, with no row, corner or draw count cut.
+     - The README's CPU table from one whole CI run on a clean clone.
+     - missed: 265.6 CPU minutes for the whole CI of c0773d6 on this machine against 150

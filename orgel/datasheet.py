@@ -356,8 +356,9 @@ def start_up_s(figures, coupling_f):
 
 def clock_input_table():
     names = ("cm_min_vdd", "cm_min_v", "divider_kohm", "bias_vdd")
-    lines = ["| Corner | Lowest input common mode | Bias divider | Start-up with " +
-             " | ".join(f"{farad * 1e12:g} pF" if farad < 1e-9 else f"{farad * 1e9:g} nF" for farad in COUPLING_F) + " |",
+    lines = ["| Corner | Lowest input common mode | Bias divider | " +
+             " | ".join(f"Start-up, {farad * 1e12:g} pF" if farad < 1e-9 else f"Start-up, {farad * 1e9:g} nF"
+                        for farad in COUPLING_F) + " |",
              "|---|---|---|" + "---|" * len(COUPLING_F)]
     for corner in CORNERS:
         figures = log_figures(run_folder("receiver_cm", corner) / "run.log", names)

@@ -50,7 +50,7 @@ XMsbn SETB SET VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3
 XMsbp SETB SET VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * SR latch, holds the decision through reset
-* CMP carries about 50 fF of routed logic. SETB and RST drive OUTP directly, and the weak
+* CMP carries about 55 fF of routed logic. SETB and RST drive OUTP directly, and the weak
 * cross-coupled pair only keeps the state while both drivers are off, so no decision fights it.
 XMop OUTP SETB VDD VDD sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMon OUTP RST VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

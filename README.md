@@ -74,77 +74,104 @@ and CK with the routed logic's pin and wire capacitance at the typical Liberty, 
 
 ## Results
 
-Every figure below comes from one whole CI run on a clean clone (commit 5f33d71), simulated by
-`signoff run` with the seeds that signoff assigns. "Extracted pair" means that delay_pair is its
-Magic extraction with parallel fingers merged and every other block is the schematic. Corners:
-typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold
-(ff, 1.32 V, -40 C).
+Every figure below comes from one whole CI run on a clean clone of commit c0773d6, simulated by
+`signoff run` with the seeds that signoff assigns, unless the row says otherwise. "Extracted pair"
+means that delay_pair is its Magic extraction with parallel fingers merged and every other block is
+the schematic with the floorplan's wire loads. Corners: typical (tt, 1.20 V, 27 C), slow_cold (ss,
+1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -40 C).
 
 | Row | Limit | Figure | Bench, corners, seeds | Netlist | State |
 |---|---|---|---|---|---|
-| Wide range span | >= 120 ps | 159.7 (fast_cold) to 284.3 ps (slow_cold) | delay_line, 4 corners | extracted pair | met |
-| Wide range monotonic | step >= 0 ps | smallest step 1.81 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
-| Fine range smallest step | >= 0.25 ps | 0.408 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
-| Fine range largest step | <= 1.2 ps | 0.976 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
-| Fine range span | >= 25 ps | 27.8 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
-| Drawn pair wide span | >= 120 ps | 159.7 (fast_cold) to 286.1 ps (slow_cold) | delay_pair, 4 corners | extracted, Magic's own | met |
-| Insertion, wide code 63 (own row) | <= 1350 ps | 1071 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
-| Insertion, fine code 0 (own row) | >= 300 ps | 330 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
-| CK duty cycle (own row) | 47 to 53 % | 49.33 to 49.46 % | delay_line, 4 corners | extracted pair | met |
-| Skew yield | >= 57 of 60 | 60 of 60 nulled, skew sigma 14.7 ps | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
-| CK duty cycle under mismatch (own row) | 47 to 53 % | 48.32 to 50.47 % | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
-| Receiver start-up (own row) | <= 500 ns | 3.6 (typical) to 94.0 ns (slow_cold) | receiver_startup, 4 corners | schematic | met |
-| Linearity at typical | <= 2 LSB | 0.67 LSB | adc, typical | extracted pair | met |
-| Linearity at every corner | <= 2 LSB | 0.67 (typical), 0.78 (slow_cold), 0.83 (slow_hot), 0.95 LSB (fast_cold) | adc, 4 corners | extracted pair | met |
+| Wide range span | >= 120 ps | 160.7 (fast_cold) to 285.9 ps (slow_cold) | delay_line, 4 corners | extracted pair | met |
+| Wide range monotonic | step >= 0 ps | smallest step 1.96 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
+| Fine range smallest step | >= 0.25 ps | 0.397 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
+| Fine range largest step | <= 1.2 ps | 1.006 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
+| Fine range span | >= 25 ps | 27.9 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
+| Drawn pair wide span | >= 120 ps | SIGNOFF PASS, 4 corners | delay_pair, 4 corners | extracted, Magic's own | met |
+| Insertion, wide code 63 (own row) | <= 1350 ps | 1119 ps (slow_hot) | delay_line, 4 corners | extracted pair | met |
+| Insertion, fine code 0 (own row) | >= 300 ps | 353 ps (fast_cold) | delay_line, 4 corners | extracted pair | met |
+| CK duty cycle (own row) | 47 to 53 % | 49.25 to 49.79 % | delay_line, 4 corners | extracted pair | met |
+| Skew yield | >= 57 of 60 | 60 of 60 nulled | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
+| CK duty cycle under mismatch (own row) | 47 to 53 % | 47.99 to 50.83 % | skew_mc, slow_cold, seeds 1 to 60 | extracted pair | met |
+| Receiver start-up (own row) | <= 500 ns | 3.7 (typical) to 134 ns (slow_cold) | receiver_startup, 4 corners | schematic | met |
+| Receiver input common mode (own row) | <= 0.78 VDD | works down to 0.325 (typical) to 0.425 VDD (slow_cold) | receiver_cm, 4 corners | schematic | met |
+| Linearity at typical | <= 2 LSB | 0.99 LSB | adc, typical | extracted pair | met |
+| Linearity at every corner | <= 2 LSB | 0.99 (typical), 1.38 (slow_cold), 1.69 (slow_hot), 0.96 LSB (fast_cold) | adc, 4 corners | extracted pair | met |
 | Major carries crossed (own row) | 3 | 64, 128 and 192 at every corner | adc, 4 corners | extracted pair | met |
-| Power at typical | <= 1.5 mW | 0.81 mW (transistors) | adc, typical | extracted pair | met |
-| Inter-channel offset sigma | <= 2 LSB | 1.66 LSB (channel sigmas 1.37 and 0.88 LSB) | offset_mc, typical, seeds 1 to 30 | schematic | met |
-| Comparator decision (own row) | <= 1.2 ns | 0.416 (fast_cold) to 1.156 ns (slow_cold) | comparator, 4 corners | schematic | met |
-| Comparator power (own row) | <= 0.05 mW a channel | 0.075 mW | comparator, typical | schematic | open |
-| DAC settling, 64 LSB to 0.25 LSB (own row) | <= 780 ps | 758 ps (slow_cold) | sampler_cdac, 4 corners | schematic | met |
+| Power at typical | <= 1.5 mW | 0.895 mW (transistors) | adc, typical | extracted pair | met |
+| Inter-channel offset sigma | <= 2 LSB | 2.116 LSB | offset_mc, typical, seeds 1 to 30 | schematic | open |
+| Comparator decision (own row) | <= 1.2 ns | 0.416 (fast_cold) to 1.098 ns (slow_cold) | comparator, 4 corners | schematic | met |
+| Comparator decision under mismatch (own row) | <= 1.2 ns | 1.087 to 1.111 ns | comparator_mc, slow_cold, seeds 1 to 10 | schematic | met |
+| Comparator power (own row) | <= 0.05 mW a channel | 0.086 mW | comparator, typical | schematic | open |
+| DAC settling, 64 LSB to 0.25 LSB (own row) | <= 780 ps | 209 (fast_cold) to 637 ps (slow_cold) | sampler_cdac, 4 corners | schematic | met |
 | Offset trim step (own row) | 0.45 to 0.55 LSB | 0.494 to 0.500 LSB | sampler_cdac, 4 corners | schematic | met |
-| Model delay agreement | <= 1.5 ps | 0.42 (fast_cold) to 1.32 ps (slow_hot) | model, 4 corners | model against the extracted pair | met |
-| Model SNDR at 24.4 MHz, nominal (own row) | >= 46 dB | 47.95 (slow_hot) to 48.49 dB (slow_cold) | model, 4 corners | model | met |
-| SNDR at 24.4 MHz | >= 46 dB | 47.09 (seed 39) to 48.58 dB, residual skew -6.2 to +4.4 ps | model_mc, slow_cold, seeds 1 to 60 | model | met |
-| SFDR at 24.4 MHz (stretch) | >= 55 dB | 53.5 (seed 39) to 73.7 dB, 59 of 60 draws above 55 dB | model_mc, slow_cold, seeds 1 to 60 | model | missed on one draw |
+| Model delay agreement | <= 1.5 ps | 0.16 (fast_cold) to 0.69 ps (slow_hot) | model, 4 corners | model against the extracted pair | met |
+| Model SNDR at 24.4 MHz, nominal (own row) | >= 46 dB | 47.57 (slow_hot) to 48.40 dB (slow_cold) | model, 4 corners | model | met |
+| SNDR at 24.4 MHz | >= 46 dB | 48.02 to 48.41 dB on 57 draws; seeds 15, 17 and 20 gave no figure in that run (see below) | model_mc, slow_cold, seeds 1 to 60 | model | met on 57 draws, 3 after a fix |
+| SFDR at 24.4 MHz (stretch) | >= 55 dB | 64.5 to 74.4 dB on the same 57 draws | model_mc, slow_cold | model | met on 57 draws |
 | Logic bench failures | 0 | 0 | logic_bench | RTL | met |
 | Logic unknown outputs after reset | 0 | 0 | logic_reset | RTL | met |
-| Logic setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.014 ns | logic_flow | routed logic | met |
-| Logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.125 ns | logic_flow | routed logic | met |
+| Logic setup slack, each Liberty against its own logic_delay, 5 % derate | >= 0 ns | 0.006 ns (fast), 0.026 ns (slow) | logic_flow | routed logic | met |
+| Logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.124 ns | logic_flow | routed logic | met |
 | Logic routing, DRC and antenna violations | 0 | 0 | logic_flow | routed logic | met |
-| Logic power (own stretch row) | <= 0.5 mW | 1.32 mW | logic_flow, typical Liberty | routed logic | missed |
-| Whole IP power (goal) | <= 1.5 mW | 2.13 mW (0.81 transistors, 1.32 logic) | adc and logic_flow | | open |
+| Logic power (own stretch row) | <= 0.5 mW | 1.27 mW | logic_flow, typical Liberty | routed logic | missed |
+| Whole IP power (goal) | <= 1.5 mW | 2.16 mW (0.895 transistors, 1.27 logic) | adc and logic_flow | | open |
 
-The drawn pair is 198 x 81 um, DRC clean and LVS matched, and its extraction adds 51 fF to each
-line's stage-2 node against the schematic's 4 fF estimate, so its spans sit 7 to 12 % below the
-schematic's. The comparator is a double-tail (a PMOS-input integrating stage ahead of an NMOS latch)
-after three StrongARM sizings missed speed or offset (`runs/attempts/comparator.md`). Its decision
-within 0.05 LSB of threshold takes 0.451 to 1.379 ns in that bench. Its power, 0.075 mW
-a channel against 0.05 mW, stays open: twelve recorded steps (`runs/attempts/comparator_power.md`)
-show that a tail switch meets the budget only with a smaller pair and latch inputs, which the
-offset row cannot spare.
+In that run the jitter estimate's .noise operating point failed on seeds 15, 17 and 20 at one
+clock-driver stage, so those draws gave no SNDR and the run ended in SIGNOFF FAIL on the sndr row,
+as it did on the offset row, which the commit had not yet listed as open. The model_clock and
+model_jitter decks now give every node a 1 Gohm shunt for their .noise operating points, which moves
+no other stage's noise by more than 1e-5 of itself, and plain runs of the three draws then gave 48.28,
+48.32 and 48.25 dB (model_bench draw, slow_cold, seeds 15, 17 and 20). The whole CI has not been run
+again on that fix.
+
+The drawn pair is 198 x 81 um, DRC clean and LVS matched. The comparator is a double-tail (a
+PMOS-input integrating stage ahead of an NMOS latch) whose set and reset buffers now drive CMP
+through a 7/3 um push-pull stage, with a weak cross-coupled pair holding the decision through
+reset, because the routed logic puts 56.6 fF on CMP1. That stage and the faster latch it needs cost
+the inter-channel offset row: 2.12 LSB against 2 LSB, where the earlier comparator read 1.66 LSB on
+a favourable set of channel 1 draws (`runs/attempts/comparator.md` traces the offset device by
+device). The row is open in `signoff/pending`, and the comparator's power (0.086 mW a channel, of
+which the CMP load is 0.008 mW) stays open with it.
 
 Start-up is shown: the receiver starts from a 1 us supply ramp with the clock AC-coupled through
 20 pF and no shunt or precharge, at every corner. No block has a feedback amplifier, so no
-stability row applies. Four crossings of the specification's ranges (ss at 1.32 V and -40 C, ff at
-1.08 V and 85 C, and slow or fast transistors with the other passives) were run once outside CI on
-each block's shortest bench, and every block met its rows there (doc/corners.md).
+stability row applies. Four crossings of the specification's ranges were run once outside CI on
+each block's shortest bench before the loads of the floorplan went in (doc/corners.md), and were not
+run again.
 
-The model's SNDR holds with at least 1.09 dB to spare over the 60 draws at slow_cold. The SFDR
-stretch row misses on seed 39 (53.5 dB), whose two channels' MSB weights differ by 0.34 LSB, so
-the interleaving image of that mismatch is the largest spur.
+`signoff/pending` lists what is open and why: the offset row, the comparator's power row and the
+whole IP's power goal. The datasheet, `doc/datasheet.md`, is generated by `make datasheet` from a
+sign-off run.
 
-`signoff/pending` lists what is open and why: the comparator's power row and the whole IP's power
-goal. Block budgets that are still missed (channel 0's own offset of 1.37 LSB against 1.0, tracking
-time constant 64 to 65 ps at the slow corners against 60, comparator noise 0.16 to 0.22 LSB with kT/C
-against 0.15, an estimate) are described in doc/failures.md. The datasheet, `doc/datasheet.md`, is
-generated from the same run by `make datasheet`.
+## Timing margins at slow_cold
+
+These are the rows that split the CK cycle between the analog blocks and the routed logic, with the
+loads of the floorplan and the routed logic's CMP capture 0.367 ns ahead of the CK edge, from the
+same CI run. The target was 5 % at slow_cold.
+
+| Row | Limit | slow_cold | Margin | Worst corner |
+|---|---|---|---|---|
+| Comparator decision, 0.5 LSB, one channel's own top plates | <= 1.2 ns | 1.098 ns | 8.5 % | slow_cold |
+| The same under mismatch, 10 draws | <= 1.2 ns | 1.111 ns (seed 5) | 7.4 % | slow_cold |
+| DAC settling, 64 LSB step to 0.25 LSB | <= 780 ps | 637 ps | 18 % | slow_cold |
+| CK falling to PHI_S falling, wide code 63 | <= 1350 ps | 1111 ps | 18 % | slow_hot, 1119 ps (17 %) |
+| CK duty cycle, nominal | 47 to 53 % | 49.79 % | 2.2 points | |
+| CK duty cycle, 60 draws | 47 to 53 % | 47.99 % (seed 22) | 1.0 point | slow_cold |
+| Logic setup slack, slow Liberty (outputs within 0.70 ns) | >= 0 ns | 0.026 ns | 0.8 % of the period | fast Liberty, 0.006 ns |
+| Logic hold slack | >= 0 ns | 0.124 ns | | |
+| Whole ADC, worst code error | <= 2 LSB | 1.38 LSB | 31 % | slow_hot, 1.69 LSB (16 %) |
+
+The logic's setup slack is thin at both corners. At the slow Liberty the worst path is CMP1 into a
+DN register, at the fast one the clock-to-output of the UP and DN registers against the 0.25 ns
+budget. A faster clock tree helps the outputs and hurts the capture, so the two pull against each
+other.
 
 ## Model and calibration
 
 The SNDR rows need records far longer than a transistor run, so they are held on a Python model of
-the two channels (`orgel/model.py`). Each channel samples a sine at its own instant through a single
-pole, adds its offset less its trim and Gaussian input noise, and converts with an 8-bit SAR
+the two channels (`orgel/model.py`). Each channel samples a sine at its own instant through its own
+single pole, adds its offset less its trim and Gaussian input noise, and converts with an 8-bit SAR
 quantizer that has the channel's own DAC weights and clips at both ends. A decision whose residue is
 too small for the comparator to reach CMP before the logic captures it keeps the previous bit, as
 the SR latch does. Channel 1's instant follows line 1, which the model fits as six bit weights plus
@@ -155,46 +182,49 @@ decks `benches/model_*.sp`), through signoff's netlist when signoff runs them:
 
 | Parameter | Deck | model bench (each corner, nominal) | model_mc (each draw, slow_cold) |
 |---|---|---|---|
-| Delay against code | model_lines: the extracted pair alone | every code of both ranges, both lines | line 1 at 9 wide codes (model_clock) |
-| Skew at code 32 | model_clock: receiver, extracted pair, clock drivers | line skew from the sweep | PHI_S skew |
-| Offset, DAC weights, gain, trim step | model_channel: a conversion of zero input, then DAC moves and a 16 LSB sample | channel 0, copied to channel 1 | both channels |
-| Decision time against input | model_channel: every decision of the conversion, SET or RST plus the SR latch's delay | channel 0 | both channels |
-| Tracking time constant, kT/C and comparator noise | model_noise: .ac and .noise | yes | yes |
-| Sampling-edge jitter, CK low phase | .noise stage by stage along the edge | model_jitter | model_clock |
+| Delay against code | model_lines: the extracted pair with clock-driver inputs | every code of both ranges, both lines | line 1 at 9 wide codes (model_clock) |
+| Skew at code 32 | model_clock: receiver, extracted pair, clock drivers with sampler replicas | line skew from the sweep | PHI_S skew |
+| Offset, DAC weights, gain, trim step | model_channel: a conversion of zero input, then DAC moves and a 16 LSB sample | channel 0, copied to channel 1 | each channel |
+| Decision time against input | model_channel: every decision of the conversion into the routed logic's CMP load | channel 0 | both channels |
+| Tracking time constant, kT/C and comparator noise | model_noise: .ac and .noise | one channel | each channel on its own devices |
+| Sampling-edge jitter, CK low phase | .noise stage by stage along the edge | model_jitter | model_clock, along each channel's own path |
 
-Noise and jitter are estimates from .noise, because ngspice has no periodic noise analysis, and the
-parameter files and the model's output say so. The logic captures CMP 0.367 ns before CK rises, the
-margin that the flow's input delay on CMP0 and CMP1 holds it to, so the capture instant is the run's
-own CK low phase less 0.367 ns.
+A channel with a longer tracking time constant holds the input from about that much earlier, so in
+draw mode a bandwidth mismatch shows up in the model as apparent skew, which the calibration then
+trims with the rest (tests/test_model.py holds the sign). Noise and jitter are estimates from
+.noise, because ngspice has no periodic noise analysis, and the parameter files and the model's
+output say so. The capture instant is the run's own CK low phase less 0.367 ns, the margin that the
+flow's input delay on CMP0 and CMP1 holds the routed logic to.
 
-The calibration (`orgel/calibration.py`) is product code that works on the output words. It first
+The calibration (`orgel/calibration.py`) is product code that sees only the output words. It first
 sets each channel's offset trim with the input at zero (the trim code whose mean is nearest
 mid-scale), then subtracts each channel's mean and forms e = E[y0[k]y1[k-1]] - E[y1[k-1]y0[k-1]]
 over 4096-sample blocks, the correlation cost of "Timing Skew Calibration for Time Interleaved
-Analog to Digital Converters", Section 2.2.2. It moves channel 1's delay by d[n+1] = d[n] - mu e[n]
-(Section 3.7), keeps d unrounded and applies d rounded and clamped to 0..63. The cost is divided by
-the block's power, and mu comes from the line's mean step, so each block removes about a third of
-the remaining skew at any input frequency. It refuses an input at exactly fs/2, a garbled record and
-a record whose implied skew exceeds the wide span, such as one paired a sample off. The model's
-input is moved to the nearest odd bin of an 8192-sample record, 24.3958 MHz for 24.4 MHz.
+Analog to Digital Converters", Section 2.2.2, divided by the block's power. It moves channel 1's
+delay by d[n+1] = d[n] - mu e[n] (Section 3.7), keeps d unrounded and applies d rounded and clamped
+to 0..63. The loop is never told the input frequency. The mean of the two lag-one products gives
+the block's own correlation and from it the cost's gradient, so mu takes 35 % of the skew a block
+for a sine anywhere from about 1.8 MHz to within 0.13 MHz of fs/2, and less for a wider spectrum.
+The expectations are Hann-weighted over the block, because a block boundary cuts a non-coherent
+input anywhere.
 
-`make calibrate RANGE=wide FIN=24.4e6` on its default draw (slow_cold, seed 15) gives, in the CI run
-of the commit named under Results:
+| Block | What the loop does | Message |
+|---|---|---|
+| no input, a low input, an input at or near fs/2 | holds its code | too little gradient in the block |
+| an input whose noise leaves the block's skew uncertain by more than 8 ps | holds its code | too little gradient in the block for its noise |
+| a cost beyond any skew within the wide span | refuses the record and puts the starting code back | a garbled record or one paired a sample off |
 
-| Range | Skew at code 32 | Blocks to settle | Final code | Skew after | SNDR before | SNDR after | Pinned |
-|---|---|---|---|---|---|---|---|
-| wide | -31.2 ps | 5 | 38 and 39 in turn, 39 last | +2.1 ps | 46.9 dB | 48.4 dB | no |
-| fine | -21.2 ps | 11 | 57 and 58 in turn, 57 last | -0.1 ps | 47.6 dB | 48.4 dB | no |
+Near a carry much larger than the mean step, d settles between two codes and the loop takes them in
+turn, so the model leaves set the code it applied most often over its last ten blocks that moved.
+The model's input is moved to the nearest odd bin of an 8192-sample record, 24.3958 MHz for
+24.4 MHz.
 
-The draw's skew is smaller in the fine range because the coarse bank of bit 5 carries part of it.
-The fine range is not pinned on this draw: it spans 52.7 ps at slow_cold, where the fine step grows
-with the slower stages, so it reaches about 26 ps either side of code 32. At fast_cold, where the
-fine step is smallest, the reach falls to about 14 ps (27.8 ps of span). A draw whose fine-range
-skew passes the reach pins the code at an end, which neither draw checked in the fine range did
-(seeds 15 and 3, -21.2 and -19.8 ps at slow_cold). The wide range's 284 ps covers every draw of
-skew_mc (the skew yield row). model_mc calibrates in the wide range only. Its clock run measures the
-skew at the default tolerances, within about a picosecond of skew_mc's (-31.2 against -30.1 ps on
-seed 15).
+`make calibrate RANGE=wide FIN=24.4e6` runs the default draw (slow_cold, seed 15, the largest skew
+of skew_mc's 60) and prints each block's code, the SNDR before and after and the residual skew. In
+CI it calibrates the parameter file that model_mc wrote for that draw (PARAMETERS=...), so no
+transistor run is repeated. RANGE=fine needs a fine-range sweep of line 1, which model_mc does not
+run, so it is run outside CI. A plain run of seed 15 (model_bench draw, slow_cold) starts at
+46.64 dB from code 32 and ends at 48.28 dB with 1.3 ps of residual skew in the wide range.
 
 ## Logic flow
 
@@ -238,11 +268,12 @@ best-fit gain and offset, and the carries that the words crossed. Other targets 
 or through sign-off with `signoff sim signoff/orgel_skew.toml delay_line --corner slow_cold`.
 
 `make calibrate RANGE=wide FIN=24.4e6` runs one mismatch draw's parameter runs (by default
-slow_cold and seed 15, the draw with the largest skew of skew_mc's 60, -30.1 ps at wide code 32) and
-the calibration on the model, and prints each block's code, the SNDR before and after and the
-residual skew. CORNER and SEED choose another draw, and RANGE=fine repeats it in the fine range on
-the same runs. `make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off run
-in `build/signoff` and the model, so it needs `make signoff` first.
+slow_cold and seed 15, the draw with the largest skew of skew_mc's 60) and the calibration on the
+model, and prints each block's code, the SNDR before and after and the residual skew. CORNER and
+SEED choose another draw, RANGE=fine repeats it in the fine range on the same runs, and
+PARAMETERS=FILE calibrates a parameter file that a model_mc run already wrote. `make datasheet`
+writes `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff` and the model,
+so it needs `make signoff` first.
 
 The drawn pair is rebuilt by every simulating target. `make extracted` draws the GDS, extracts it
 with `signoff extract` and merges each device's fingers into one instance with m
@@ -259,36 +290,45 @@ rows in `signoff/orgel_skew.limits.toml` and, for the drawn pair, `signoff/delay
 signoff/delay_pair.toml` the pair's DRC, LVS, extraction and its own row. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, the one list of what is not met or not built yet, which CI prints. `.ci/run`
-installs what it uses, builds the logic and the pair's extraction from source, runs `make test` and
-runs `make calibrate` in both ranges, runs `signoff run` on every configuration in `signoff/` and
-writes the datasheet. In the run above delay_pair ended in SIGNOFF PASS and orgel_skew in SIGNOFF
-OPEN, with the four planted faults (logic, comparator clock inverter, the pair's N2 via, and the
-channel's DAC bits 2 and 1 swapped, which takes the model to 35.5 dB) all caught.
+installs what it uses, builds the logic and the pair's extraction from source, runs `make test`,
+runs `signoff run` on every configuration in `signoff/`, calibrates model_mc's own seed-15 draw in
+the wide range with `make calibrate`, writes the datasheet and prints its own CPU time. In the
+run above delay_pair ended in SIGNOFF PASS and orgel_skew in SIGNOFF FAIL, on the two rows described
+under Results, with the four planted faults (logic, comparator clock inverter, the pair's N2 via,
+and the channel's DAC bits 2 and 1 swapped) all caught.
 
 ## CPU time
 
-Each figure is the time from a run's deck being written to its last output in the CI run above,
-with all 8 cores busy, so it stands for one core's CPU time under load. For the model's command
-benches it is the ngspice CPU time that the parameter file records; the Python model adds under
-2 s a run.
+The whole `.ci/run` on a clean clone of commit c0773d6 took 42 minutes on 8 cores and 265.6 CPU
+minutes (264.2 user and 1.4 sys, from `/usr/bin/time`), against 150 CPU minutes. It misses that
+budget, so CI on a 2-core machine of the project would take over two hours. For the first 25 minutes
+two more simulations of the comparator's work shared the machine, so the figures below are a little
+high. Each is the time from a run's deck being written to its last output, with more runs than
+cores, so it stands for one core's CPU time under load.
 
-| Bench | What it simulates | CPU each run | Runs in CI |
-|---|---|---|---|
-| delay_line | receiver, extracted pair, both clock drivers, 256 codes in one transient | 6.0 to 6.6 min | 4 |
-| skew_mc | receiver, extracted pair, both clock drivers, 6.5 cycles | 14 to 24 s | 60 |
-| adc | the whole ADC with the extracted pair, 695 ns | 13.7 to 16.5 min | 4 |
-| offset_mc | both channels' front ends, 6 sample-and-compare runs | 40 to 67 s | 30 |
-| comparator | one channel's front end, threshold search and four decisions | 66 to 77 s | 4, and 4 for its fault |
-| receiver_startup | the receiver from a supply ramp, 1.5 us | 39 to 51 s | 4 |
-| sampler_cdac | one sampler with a comparator load, three runs | 25 to 33 s | 4 |
-| model | the pair's 256 codes, one channel's conversion, .noise and jitter runs | 151 to 164 s | 4, and 4 for its fault |
-| model_mc | the clock path with 9 codes of line 1, both channels' conversions, .noise | 68 to 112 s | 60 |
-| logic_flow | ORFS from RTL to routed layout, OpenSTA at two corners, gate-level power run | 104 s | 1 |
-| make calibrate | one draw's parameter runs in both ranges, then the model | 103 s | 1 |
-| delay_pair | the extracted pair alone (Magic's netlist, unmerged) | 49 to 57 s | 4 |
-| DRC, LVS, extraction of the pair | KLayout and Magic | 14 s | 1, and LVS for its fault |
-| logic_bench, logic_reset | Icarus | under 1 s | 1 each |
+| Bench | What it simulates | CPU each run | Runs in CI | CPU in CI |
+|---|---|---|---|---|
+| adc | the whole ADC with the extracted pair, 695 ns | 17.3 to 17.7 min | 4 | 70 min |
+| delay_line | receiver, extracted pair, both clock drivers with sampler replicas, 256 codes | 10.2 to 11.9 min | 4 | 43 min |
+| model_mc | the clock path with 9 codes of line 1 and both channels' jitter, both channels' conversions, .ac and .noise | 80 to 133 s | 60 | 103 min |
+| offset_mc | both channels' front ends, 6 sample-and-compare runs | 49 to 92 s | 30 | 35 min |
+| skew_mc | receiver, extracted pair, both clock drivers with sampler replicas, 6.5 cycles | 10 to 24 s | 60 | 15 min |
+| model | the pair's 256 codes, one channel's conversion, .noise and jitter runs | 122 to 133 s | 4, and 4 for its fault | 17 min |
+| comparator | one channel's front end, threshold search and four decisions | 35 to 40 s | 4, and 4 for its fault | 5 min |
+| comparator_mc | one channel's front end, threshold search and two decisions | 25 to 32 s | 10 | 5 min |
+| receiver_startup, receiver_cm | the receiver and its loads, 1.5 us and 360 ns | 16 to 24 s | 4 each | 2.4 min |
+| sampler_cdac | one sampler with a comparator load, three runs | 16 to 17 s | 4 | 1.1 min |
+| logic_flow | ORFS from RTL to routed layout, OpenSTA at two corners, gate-level power run | 80 s | 1 | 1.3 min |
+| delay_pair | the extracted pair alone (Magic's netlist, unmerged) | 45 to 50 s | 4 | 3.2 min |
+| DRC, LVS, extraction, tests, builds | KLayout, Magic, pytest, Verilator | | 1 each | about 2 min |
 
-One whole `.ci/run` on a clean clone of commit 5f33d71 took 39 minutes on 8 cores and
-259 CPU minutes (user time of the whole run). The 60 model_mc draws and the four adc runs set
-the wall time. The run before the model and the flow took 30 minutes and 200 CPU minutes.
+What was cut: skew_mc, delay_pair, receiver_startup and logic_cosim run at the default relative
+tolerance where it moves no figure that a row reads by more than its resolution; delay_line opens
+its tight windows 1 ns before each edge; the adc bench takes a charge tolerance of 5e-13, which
+saved 14 %; the comparator bench reloads once instead of four times; make calibrate in CI reuses
+model_mc's own draw. KLU ran no faster on
+any bench (device evaluation takes the time) and broke the adc operating point. What was added
+weighs more: the real loads slow every clock-path and channel run, model_mc runs each channel's own
+.ac, .noise and jitter, and comparator_mc and receiver_cm are new. The adc and delay_line benches took
+12.6 and 6.3 min in plain runs of this change with fewer runs sharing the machine (typical and
+slow_cold), 1.4 to 1.7 times less than in CI, so CPU time here depends on how many runs share it.

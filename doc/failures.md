@@ -406,3 +406,54 @@ took part of the input twice and full scale moved to 126.6 to 127.7 LSB. A full-
 and model_mc fell to 45.0 and 46.0 dB on seeds 39 and 15. The PHI_B driver is now 5/10 um behind a
 0.8/1.6 um stage, PHI_B falls in 133 ps and still follows PHI_S by 209 ps at fast_cold, and the two
 seeds give 48.0 and 48.2 dB.
+
+**Late decisions cost 2 dB of SNDR.** With the routed CMP load on the old SR latch, the latch's delay
+to CMP at slow_cold grew from 0.10 to 0.24 ns, decisions below 0.18 to 0.33 LSB (against 0.04 to
+0.11 LSB) missed the capture, and model_mc fell to 45.45 dB on seed 1. The comparator's output stage
+brings the late threshold back to 0.05 to 0.08 LSB.
+
+**The clock-path parser lost CK.** With the routed clock root on CK, CK falls 0.6 ns after the bench
+clock at slow_cold on seed 9, outside the parameter runs' search window. The window is now 1.2 ns.
+
+**A jitter operating point failed.** On seed 15 the .noise operating point of channel 1's third line
+stage did not converge with a plain Newton solve. It now goes straight to gmin stepping.
+
+**The model's line sweep carried 1.8 ps of integration error.** model_lines ran at the default
+tolerances throughout, which a run at tight tolerances showed to leave up to 1.8 ps in the fit. Tight
+tolerances now hold around each measured falling edge only, which took delay_error_ps from 1.32 to
+0.46 ps at slow_hot and cut the deck's CPU time by a third.
+
+**Block boundaries put 7 ps of noise on the skew.** For a non-coherent 24.41 MHz input each block's
+plain means carried the products cut at its ends, 7 ps rms from block to block on a noiseless
+record. The expectations are now Hann-weighted over the block, 0.14 ps.
+
+**The loop ended on the worse code at a large carry.** Between two codes on either side of a 14 ps
+carry the loop takes both in turn, and on 5 of 12 test seeds it ended on the farther one. The model
+now leaves set the code applied most often over the last ten blocks that moved.
+
+**The top plates crept before the first fixed move.** With the final comparator's slower reset the top
+plates still moved 0.062 LSB before model_channel's first fixed DAC move at slow_hot, over the
+0.05 LSB that counts as settled. That move is now 0.3 ns later.
+
+**The SR latch could not lift the routed CMP load.** Its 1.5 um PMOS raised CMP at about 3 mV/ps into
+the routed logic's load, 1.299 ns at slow_cold against 1.2 ns. SETB and RST now drive OUTP directly
+through a 7/3 um pair, and a weak cross-coupled pair only holds the state through reset, so no
+decision fights a latch.
+
+**SET and RST fired together at fast_cold.** Near threshold NQ1 and NQ2 first fall together, and with a
+2.5 um tail the dip went below the set and reset buffers' threshold, so SET and RST crossed VDD/2
+0.3 ps apart and the bench counted a wrong decision. The latch PMOS are now the wider pair and the
+buffers' NMOS are wider, and the losing line peaks at about 0.31 V of 1.32 V.
+
+**A tail kick cost gain.** A kick circuit that helped TAIL at the start of evaluation drew 2.3 uA idle
+at typical and 7.4 uA at fast_cold and lowered the first stage's gain like a wider tail. It was
+dropped.
+
+**The comparator's power window was cut short.** Ending the comparator bench's cases at 4.2 ns instead
+of 4.6 ns lowered its power by about 6 %, because reset current still flows then. The cases end at
+4.6 ns.
+
+**The inter-channel offset row came out at 2.12 LSB.** The new comparator's 2.25 um tail lowers the
+first stage's gain by 6.4 %, and every added device gives channel 1 new mismatch draws. The earlier
+design's 1.66 LSB leaned on a favourable draw set for channel 1 (0.88 LSB against about 1.5 LSB for
+every later set). The row stays open in signoff/pending.

@@ -74,3 +74,31 @@ faster comparator clock gate, which change no offset-setting device. In the comp
 (nominal) it reads 0.0750 mW at typical and decides in 1.156 ns at slow_cold; offset_mc gives
 1.68 LSB; the whole ADC's worst code error is 0.84, 0.99, 1.01 and 0.95 LSB at typical, slow_cold,
 slow_hot and fast_cold (adc bench, nominal).
+
+## Routed CMP load
+
+The steps above loaded CMP with one inverter and 4 fF. The routed logic puts 56.6 fF of pins and
+wire on CMP1 beside its input inverter, and the comparator bench charges that load once for every
+rising decision, half of its cases, so the load alone costs 0.0083 mW at typical against 0.0007 mW
+for the former 4 fF. The earlier design with 49 fF on CMP drew about 341 fC a decision (single
+decisions at +-0.5 LSB, typical), which is 0.082 mW.
+
+The output stage that meets the decision row with that load (runs/attempts/comparator.md) drives
+OUTP from SETB and RST directly, so a decision no longer fights the SR latch's pull-up, and keeps
+the state in a weak cross-coupled pair. Split by supply (single decisions at +-0.5 LSB, typical,
+49 fF on CMP):
+
+| Part | Earlier design, fC (+/-) | Present design, fC (+/-) |
+|---|---|---|
+| clock inverter | 16 / 16 | 17 / 17 |
+| tail, pair, DI1 and DI2 | 188 / 188 | 189 / 189 |
+| latch and precharge | 62 / 62 | 76 / 76 |
+| set and reset buffers, SETB | 10 / 10 | 28 / 19 |
+| output and keeper | 76 / 60 | 82 / 12 |
+
+The latch and buffers grew because the PMOS pair had to hold the common-mode dip above the
+buffers' threshold at fast_cold and the latch NMOS were lengthened for matching. The comparator
+bench reads 0.0864 mW at typical with 56.6 fF on CMP, 0.0114 mW above the 0.075 mW of the former
+bench, of which 0.0076 mW is the load itself. A 5 / 2 um driver pair in place of 7 / 3 um saved
+5 fC a decision and cost 15 ps at slow_cold (single decisions), so it was not kept. The power row
+stays open.
