@@ -335,8 +335,8 @@ wire estimate, and each fix below is covered by a row or test in CI.
      - Each channel's own .ac, .noise and clock path in every draw, on its own devices.
      - ``sndr`` (model_mc, 60 draws); a model test that unequal bandwidths move the apparent skew
        by tau0 - tau1, in both channel orders.
-     - 48.02 to 48.41 dB on 57 draws in the CI run of c0773d6; three draws' .noise operating
-       points failed there and were fixed after it (plain runs: 48.25 to 48.32 dB)
+     - met, 48.02 to 48.41 dB on 60 draws in the CI run of 9d4352a, after three draws'
+       .noise operating points had failed in the run of c0773d6
    * - E6
      - The calibration's step and range check use the input frequency that the caller supplies, so
        a 100 kHz input is refused as mispaired and a 0.3 MHz one wanders.
@@ -359,4 +359,5 @@ wire estimate, and each fix below is covered by a row or test in CI.
        2-core machine can run in 120 minutes.
      - The whole CI within 150 CPU minutes, with no row, corner or draw count cut.
      - The README's CPU table from one whole CI run on a clean clone.
-     - missed: 265.6 CPU minutes for the whole CI of c0773d6 on this machine against 150
+     - missed: 265.6 and 255.8 CPU minutes for the whole CI of c0773d6 and 9d4352a on this
+       machine against 150

@@ -122,8 +122,10 @@ clock-driver stage, so those draws gave no SNDR and the run ended in SIGNOFF FAI
 as it did on the offset row, which the commit had not yet listed as open. The model_clock and
 model_jitter decks now give every node a 1 Gohm shunt for their .noise operating points, which moves
 no other stage's noise by more than 1e-5 of itself, and plain runs of the three draws then gave 48.28,
-48.32 and 48.25 dB (model_bench draw, slow_cold, seeds 15, 17 and 20). The whole CI has not been run
-again on that fix.
+48.32 and 48.25 dB (model_bench draw, slow_cold, seeds 15, 17 and 20). A second whole CI run on a clean
+clone of commit 9d4352a, which has that fix and lists the offset row as open, ended with exit 0:
+delay_pair in SIGNOFF PASS, orgel_skew in SIGNOFF OPEN with only the three items of
+`signoff/pending` failing, SNDR 48.02 to 48.41 dB on all 60 draws, and the four faults caught.
 
 The drawn pair is 198 x 81 um, DRC clean and LVS matched. The comparator is a double-tail (a
 PMOS-input integrating stage ahead of an NMOS latch) whose set and reset buffers now drive CMP
@@ -300,8 +302,9 @@ and the channel's DAC bits 2 and 1 swapped) all caught.
 ## CPU time
 
 The whole `.ci/run` on a clean clone of commit c0773d6 took 42 minutes on 8 cores and 265.6 CPU
-minutes (264.2 user and 1.4 sys, from `/usr/bin/time`), against 150 CPU minutes. It misses that
-budget, so CI on a 2-core machine of the project would take over two hours. For the first 25 minutes
+minutes (264.2 user and 1.4 sys, from `/usr/bin/time`), and the run of 9d4352a took 36 minutes and
+255.8 CPU minutes (254.4 user and 1.4 sys), against 150 CPU minutes. Both miss that budget, so CI
+on a 2-core machine of the project would take over two hours. For the first 25 minutes
 two more simulations of the comparator's work shared the machine, so the figures below are a little
 high. Each is the time from a run's deck being written to its last output, with more runs than
 cores, so it stands for one core's CPU time under load.
