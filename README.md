@@ -107,7 +107,7 @@ the schematic with the floorplan's wire loads. Corners: typical (tt, 1.20 V, 27 
 | Offset trim step (own row) | 0.45 to 0.55 LSB | 0.494 to 0.500 LSB | sampler_cdac, 4 corners | schematic | met |
 | Model delay agreement | <= 1.5 ps | 0.16 (fast_cold) to 0.69 ps (slow_hot) | model, 4 corners | model against the extracted pair | met |
 | Model SNDR at 24.4 MHz, nominal (own row) | >= 46 dB | 47.57 (slow_hot) to 48.40 dB (slow_cold) | model, 4 corners | model | met |
-| SNDR at 24.4 MHz | >= 46 dB | 48.02 to 48.41 dB on 57 draws; seeds 15, 17 and 20 gave no figure in that run (see below) | model_mc, slow_cold, seeds 1 to 60 | model | met on 57 draws, 3 after a fix |
+| SNDR at 24.4 MHz | >= 46 dB | 48.02 to 48.41 dB on 57 draws; seeds 15, 17 and 20 gave no figure in that run, and 48.02 to 48.41 dB on all 60 in the run of 9d4352a (see below) | model_mc, slow_cold, seeds 1 to 60 | model | met |
 | SFDR at 24.4 MHz (stretch) | >= 55 dB | 64.5 to 74.4 dB on the same 57 draws | model_mc, slow_cold | model | met on 57 draws |
 | Logic bench failures | 0 | 0 | logic_bench | RTL | met |
 | Logic unknown outputs after reset | 0 | 0 | logic_reset | RTL | met |
