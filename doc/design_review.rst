@@ -67,11 +67,12 @@ Serious
      - met, 1102 ps and 331 ps
    * - R7
      - Kit flip-flops at 300 MHz need 0.35 to 0.6 mW, which the transistor-only power budget left out.
-     - Transistor budget 0.90 mW, logic 0.50 mW from the flow, whole IP at most 1.5 mW as a project goal.
+     - Budgets of 0.90 mW for the analog blocks and 0.50 mW for the logic from the flow. The
+       specification's 1.5 mW power row bounds the whole ADC, which signoff holds as the goal
+       ip_power_mw.
      - ``adc.power_mw``; ``logic_flow.power_mw`` and the goal ip_power_mw.
-     - transistors 0.81 mW, met; the routed logic takes 1.32 mW, so the goal
-       (2.13 mW against 1.5) is open with twelve recorded steps
-       (``runs/attempts/logic_power.md``)
+     - missed: the whole ADC takes 2.16 mW (0.895 analog, 1.27 routed logic) against 1.5 mW
+       after twelve recorded steps (``runs/attempts/logic_power.md``)
    * - R8
      - The first corner set did not bracket the delay line's fastest and slowest inverters.
      - Corners typical, slow_cold, slow_hot and fast_cold, with a fine LSB of at least 0.45 ps at
@@ -361,3 +362,9 @@ wire estimate, and each fix below is covered by a row or test in CI.
      - The README's CPU table from one whole CI run on a clean clone.
      - missed: 265.6 and 255.8 CPU minutes for the whole CI of c0773d6 and 9d4352a on this
        machine against 150
+   * - E9
+     - The README and datasheet called the power row met on the analog blocks alone, though the
+       logic draws from the same VDD.
+     - Both state the whole ADC's power as that row.
+     - ``ip_power_mw``
+     - missed, 2.16 mW

@@ -102,7 +102,8 @@ def number(value):
     return f"{value:.4g}"
 
 
-def row_table(config):
+def row_table(config, after=None):
+    """The Performance table of one configuration; after maps a row's name to lines that follow it."""
     values = read_values(config)
     lines = ["| Row | Limit | Worst figure | Where | Source | State |", "|---|---|---|---|---|---|"]
     for row in rows(config):
@@ -110,15 +111,16 @@ def row_table(config):
         unit = f" {row['unit']}" if row.get("unit") else ""
         entries = values.get(row["name"])
         if not entries:
-            state = "not measured"
-            lines.append(f"| {row['about']} | {limit_text(row)}{unit} | | | {SOURCES.get(bench, 'schematic')} | {state} |")
-            continue
-        where, value, held = worst(row, entries)
-        state = "met" if held else "missed"
-        if row.get("stretch"):
-            state += " (stretch)"
-        lines.append(f"| {row['about']} | {limit_text(row)}{unit} | {number(value)}{unit} | {where} | "
-                     f"{SOURCES.get(bench, 'schematic')} | {state} |")
+            lines.append(f"| {row['about']} | {limit_text(row)}{unit} | | | {SOURCES.get(bench, 'schematic')} | "
+                         "not measured |")
+        else:
+            where, value, held = worst(row, entries)
+            state = "met" if held else "missed"
+            if row.get("stretch"):
+                state += " (stretch)"
+            lines.append(f"| {row['about']} | {limit_text(row)}{unit} | {number(value)}{unit} | {where} | "
+                         f"{SOURCES.get(bench, 'schematic')} | {state} |")
+        lines.extend((after or {}).get(row["name"], []))
     return "\n".join(lines)
 
 
@@ -313,15 +315,48 @@ def figure_of(values, row, where="typical"):
     raise DatasheetError(f"the sign-off run has no figure of row {row} at {where}")
 
 
+def whole_adc_power(values):
+    """The whole ADC's power at typical and its limit, the specification's power row.
+
+    signoff holds it as the goal ip_power_mw of orgel_skew.toml, the sum of the rows that its value
+    names: the analog blocks and references on transistors and the routed logic, which draw from
+    the same VDD.
+    """
+    goals = [goal for goal in load_toml(ROOT / "signoff" / "orgel_skew.toml").get("goal", [])
+             if goal.get("figure") == "ip_power_mw"]
+    if len(goals) != 1:
+        raise DatasheetError(f"signoff/orgel_skew.toml has {len(goals)} goals ip_power_mw, expected one")
+    terms = [term.strip() for term in goals[0]["value"].split("+")]
+    if not all(term.startswith("spec.") for term in terms):
+        raise DatasheetError(f"goal ip_power_mw: cannot read its value '{goals[0]['value']}' as a sum of rows")
+    return sum(figure_of(values, term.removeprefix("spec.")) for term in terms), goals[0]["max"]
+
+
+def whole_adc_row(values):
+    total, limit = whole_adc_power(values)
+    state = "met" if total <= limit else "missed"
+    return [f"| Power of the whole ADC, analog blocks and routed logic, the specification's power row | "
+            f"<= {limit:g} mW | {number(total)} mW | typical | adc bench and routed logic | {state} |"]
+
+
 def power_table(values):
-    total = figure_of(values, "power")
+    analog = figure_of(values, "power")
     comparators = 2 * figure_of(values, "comparator_power")
     logic = figure_of(values, "logic_power")
-    lines = ["| Part | Power at typical | Budget | Source |", "|---|---|---|---|",
-             f"| Transistors while converting, every supply and reference pin | {total:.3f} mW | 0.90 mW | adc bench |",
-             f"| of which both comparators | {comparators:.3f} mW | 0.10 mW | comparator bench, one channel, doubled |",
-             f"| Logic, routed, at the adc bench's activity | {logic:.3f} mW | 0.50 mW | logic_flow |",
-             f"| Whole IP | {total + logic:.3f} mW | 1.5 mW | sum of the two above |"]
+    total, limit = whole_adc_power(values)
+
+    def state(value, bound, words=("within", "over")):
+        return words[0] if value <= bound else words[1]
+
+    lines = ["| Part | Power at typical | Budget or limit | Source | State |", "|---|---|---|---|---|",
+             f"| Analog blocks and references while converting, logic excluded | {analog:.3f} mW | 0.90 mW | "
+             f"adc bench | {state(analog, 0.90)} |",
+             f"| of which both comparators | {comparators:.3f} mW | 0.10 mW | comparator bench, one channel, "
+             f"doubled | {state(comparators, 0.10)} |",
+             f"| Logic, routed, at the adc bench's activity | {logic:.3f} mW | 0.50 mW | logic_flow | "
+             f"{state(logic, 0.50)} |",
+             f"| Whole ADC, the specification's power row | {total:.3f} mW | {limit:g} mW | sum of the analog "
+             f"blocks and the logic | {state(total, limit, ('met', 'missed'))} |"]
     return "\n".join(lines)
 
 
@@ -426,7 +461,7 @@ Every row of the specification and of the project, with the figure nearest its l
 corners or draws that the row names. "Extracted pair" means that the drawn delay pair is its
 extraction and the other blocks are schematics.
 
-{row_table("orgel_skew")}
+{row_table("orgel_skew", after={"power": whole_adc_row(values)})}
 
 The drawn pair on its own:
 

@@ -341,8 +341,8 @@ resizes the eight leaves to buf_4 and keeps them from later repairs, which took 
 **The logic takes 1.32 mW against its 0.50 mW budget.** Each idle sg13g2_dfrbpq draws about 19 uW of
 clock-pin power at 300 MHz, so 52 registers take 1.0 mW before any data toggles. Clock gates on the
 SAR groups cut the registers to 0.61 mW but added 0.70 mW of clock tree and made the outputs 0.66 ns
-late, because every register that a gate could stop drives an output within logic_delay. The whole IP
-stays above its 1.5 mW goal (runs/attempts/logic_power.md).
+late, because every register that a gate could stop drives an output within logic_delay. The whole ADC
+stays above the specification's 1.5 mW power row (runs/attempts/logic_power.md).
 
 **The logic's clock load was left out.** The cosimulated logic loaded CK with one small inverter,
 about 1 fF, while the routed clock root is a buf_16 behind 10 fF of wire, 26 to 28 fF in all. Its
