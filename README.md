@@ -303,11 +303,14 @@ and the channel's DAC bits 2 and 1 swapped) all caught.
 
 The whole `.ci/run` on a clean clone of commit c0773d6 took 42 minutes on 8 cores and 265.6 CPU
 minutes (264.2 user and 1.4 sys, from `/usr/bin/time`), and the run of 9d4352a took 36 minutes and
-255.8 CPU minutes (254.4 user and 1.4 sys), against 150 CPU minutes. Both miss that budget, so CI
-on a 2-core machine of the project would take over two hours. For the first 25 minutes
-two more simulations of the comparator's work shared the machine, so the figures below are a little
-high. Each is the time from a run's deck being written to its last output, with more runs than
-cores, so it stands for one core's CPU time under load.
+255.8 CPU minutes (254.4 user and 1.4 sys), against 150 CPU minutes. The run of 65146fb, which
+changed only documents and the datasheet generator and had the machine to itself, took 28.6 minutes
+and 203.7 CPU minutes (202.5 user and 1.2 sys), with exit 0 and the verdicts of the run of 9d4352a.
+All three miss that budget: on 2 cores the last would take at least 100 minutes, and about 150 on a
+machine 1.5 times slower. The table below is from the run of c0773d6, for whose first 25 minutes two
+more simulations of the comparator's work shared the machine, so its figures are a little high.
+Each is the time from a run's deck being written to its last output, with more runs than cores, so
+it stands for one core's CPU time under load.
 
 | Bench | What it simulates | CPU each run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
