@@ -316,7 +316,7 @@ def figure_of(values, row, where="typical"):
 
 
 def whole_adc_power(values):
-    """The whole ADC's power at typical and its limit, the specification's power row.
+    """The whole ADC's power at typical, its limit and its state, the specification's power row.
 
     signoff holds it as the goal ip_power_mw of orgel_skew.toml, the sum of the rows that its value
     names: the analog blocks and references on transistors and the routed logic, which draw from
@@ -329,34 +329,35 @@ def whole_adc_power(values):
     terms = [term.strip() for term in goals[0]["value"].split("+")]
     if not all(term.startswith("spec.") for term in terms):
         raise DatasheetError(f"goal ip_power_mw: cannot read its value '{goals[0]['value']}' as a sum of rows")
-    return sum(figure_of(values, term.removeprefix("spec.")) for term in terms), goals[0]["max"]
+    total = sum(figure_of(values, term.removeprefix("spec.")) for term in terms)
+    limit = goals[0]["max"]
+    return total, limit, "met" if total <= limit else "missed"
 
 
-def whole_adc_row(values):
-    total, limit = whole_adc_power(values)
-    state = "met" if total <= limit else "missed"
+def whole_adc_row(whole):
+    total, limit, state = whole
     return [f"| Power of the whole ADC, analog blocks and routed logic, the specification's power row | "
             f"<= {limit:g} mW | {number(total)} mW | typical | adc bench and routed logic | {state} |"]
 
 
-def power_table(values):
+def power_table(values, whole):
     analog = figure_of(values, "power")
     comparators = 2 * figure_of(values, "comparator_power")
     logic = figure_of(values, "logic_power")
-    total, limit = whole_adc_power(values)
+    total, limit, state = whole
 
-    def state(value, bound, words=("within", "over")):
-        return words[0] if value <= bound else words[1]
+    def budget(value, bound):
+        return "within" if value <= bound else "over"
 
     lines = ["| Part | Power at typical | Budget or limit | Source | State |", "|---|---|---|---|---|",
              f"| Analog blocks and references while converting, logic excluded | {analog:.3f} mW | 0.90 mW | "
-             f"adc bench | {state(analog, 0.90)} |",
+             f"adc bench | {budget(analog, 0.90)} |",
              f"| of which both comparators | {comparators:.3f} mW | 0.10 mW | comparator bench, one channel, "
-             f"doubled | {state(comparators, 0.10)} |",
+             f"doubled | {budget(comparators, 0.10)} |",
              f"| Logic, routed, at the adc bench's activity | {logic:.3f} mW | 0.50 mW | logic_flow | "
-             f"{state(logic, 0.50)} |",
+             f"{budget(logic, 0.50)} |",
              f"| Whole ADC, the specification's power row | {total:.3f} mW | {limit:g} mW | sum of the analog "
-             f"blocks and the logic | {state(total, limit, ('met', 'missed'))} |"]
+             f"blocks and the logic | {state} |"]
     return "\n".join(lines)
 
 
@@ -433,6 +434,7 @@ def main():
     values = read_values("orgel_skew")
     parameters = corner_parameters()
     where, worst_sndr, draw = worst_draw(values)
+    whole = whole_adc_power(values)
 
     plot_linearity(PLOTS / "linearity.png")
     plot_delay(parameters, PLOTS / "delay.png")
@@ -461,7 +463,7 @@ Every row of the specification and of the project, with the figure nearest its l
 corners or draws that the row names. "Extracted pair" means that the drawn delay pair is its
 extraction and the other blocks are schematics.
 
-{row_table("orgel_skew", after={"power": whole_adc_row(values)})}
+{row_table("orgel_skew", after={"power": whole_adc_row(whole)})}
 
 The drawn pair on its own:
 
@@ -518,7 +520,7 @@ start sooner than the 20 pF column, because the clock's own swing already switch
 
 ## Power
 
-{power_table(values)}
+{power_table(values, whole)}
 
 ## Noise (estimates)
 
