@@ -307,8 +307,10 @@ minutes (264.2 user and 1.4 sys, from `/usr/bin/time`), and the run of 9d4352a t
 255.8 CPU minutes (254.4 user and 1.4 sys), against 150 CPU minutes. The run of 65146fb, which
 changed only documents and the datasheet generator and had the machine to itself, took 28.6 minutes
 and 203.7 CPU minutes (202.5 user and 1.2 sys), with exit 0 and the verdicts of the run of 9d4352a.
-All three miss that budget: on 2 cores the last would take at least 100 minutes, and about 150 on a
-machine 1.5 times slower. The table below is from the run of c0773d6, for whose first 25 minutes two
+The run of c852a68, with the same benches, took 20.8 minutes and 145.7 CPU minutes (144.8 user and
+0.9 sys), with the same verdicts. So the same CI took 1.4 times more CPU in one run than in the next on
+this machine, and it stays within 150 CPU minutes in only the last of the four runs; at 203.7 CPU
+minutes a 2-core machine would take at least 100 minutes, and about 150 on one 1.5 times slower. The table below is from the run of c0773d6, for whose first 25 minutes two
 more simulations of the comparator's work shared the machine, so its figures are a little high.
 Each is the time from a run's deck being written to its last output, with more runs than cores, so
 it stands for one core's CPU time under load.
